@@ -1,0 +1,60 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+YOSYS ?= yosys
+
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all netlists test sim reset-test miller-sweep notch-trim testmode-mismatch clean
+
+all: netlists
+
+netlists: build/spice/test_logic.spice
+
+build/synth/test_logic.json: rtl/test_logic.sv flow/synth.tcl
+	mkdir -p build/synth
+	LIBERTY=$(LIBERTY) OUT=build/synth/test_logic $(YOSYS) -q -l build/synth/test_logic.log -c flow/synth.tcl
+
+build/spice/test_logic.spice: build/synth/test_logic.json flow/yosys_spice.py
+	$(PYTHON) flow/yosys_spice.py $< --top test_logic --ports "clk rst_n test dither" \
+		--kit-spice $(KIT_SPICE) --liberty $(LIBERTY) --source rtl/test_logic.sv --out $@
+
+# Icarus reset check of the RTL
+reset-test:
+	mkdir -p build
+	bash benches/reset_test.sh | tee build/reset_test.log
+	grep -qx "unknown_outputs = 0" build/reset_test.log
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+# whole modulator on transistors at typical
+sim: netlists
+	signoff sim signoff/modulator.toml tone --corner tt
+
+# Longer runs whose results are recorded in doc/records; each file says which command made it.
+RECORD = mkdir -p doc/records && { echo "Made by \`make $@\`, $$(date -u +%Y-%m-%d)."; echo; echo '```'; } > doc/records/$@.md
+
+miller-sweep: netlists
+	$(RECORD)
+	cd benches && $(PYTHON) miller_sweep.py | tee -a ../doc/records/$@.md
+	echo '```' >> doc/records/$@.md
+
+notch-trim: netlists
+	$(RECORD)
+	cd benches && $(PYTHON) notch_trim.py | tee -a ../doc/records/$@.md
+	echo '```' >> doc/records/$@.md
+
+# test mode from rest over 30 mismatch samples at ss_cold; a sample whose y never
+# toggles makes the post fail, and is listed in the record as a run with no value
+testmode-mismatch: netlists
+	$(RECORD)
+	signoff sim signoff/modulator.toml testmode --corner ss_cold --samples 30 2>&1 | tee -a doc/records/$@.md
+	echo '```' >> doc/records/$@.md
+
+clean:
+	rm -rf build

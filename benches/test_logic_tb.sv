@@ -1,0 +1,74 @@
+// Icarus testbench of test_logic: reset check, and the dither sequence for the lfsr bench
+`timescale 1ns / 1ps
+
+module test_logic_tb;
+
+  localparam real ClockPeriodNs = 1000.0 / 6.0;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic test = 1'b0;
+  logic dither;
+
+  test_logic dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .test(test),
+      .dither(dither)
+  );
+
+  // Every output of the block, bit by bit, so a new port only widens this vector.
+  logic [0:0] outputs;
+  assign outputs = {dither};
+
+  logic [$bits(outputs)-1:0] unknown = '0;
+
+  always #(ClockPeriodNs / 2.0) clk = ~clk;
+
+  task automatic check_outputs();
+    for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
+      if ($isunknown(outputs[bit_index])) unknown[bit_index] = 1'b1;
+  endtask
+
+  int clocks;
+  int sequence_file;
+  string sequence_path;
+
+  initial begin
+    if (!$value$plusargs("clocks=%d", clocks)) clocks = 40;
+    sequence_file = 0;
+    if ($value$plusargs("sequence=%s", sequence_path)) begin
+      sequence_file = $fopen(sequence_path, "w");
+      if (sequence_file == 0) $fatal(1, "can't write %s", sequence_path);
+    end
+
+    // reset asserted with the clock running; x to 0 is the edge that the flip-flops see
+    rst_n = 1'b0;
+    #1 check_outputs();
+    repeat (3) @(negedge clk) check_outputs();
+
+    // release in phi2, as the transistor bench does
+    rst_n = 1'b1;
+    #1 check_outputs();
+    if (sequence_file != 0) $fwrite(sequence_file, "%b\n", dither);
+
+    // dither after each rising edge, read in the low half of the clock
+    for (int cycle = 1; cycle <= clocks; cycle++) begin
+      @(posedge clk);
+      #(ClockPeriodNs * 0.75) check_outputs();
+      if (sequence_file != 0) $fwrite(sequence_file, "%b\n", dither);
+      if (cycle == clocks / 2) test = 1'b1;
+    end
+
+    // reset again in test mode
+    rst_n = 1'b0;
+    #1 check_outputs();
+    @(negedge clk) rst_n = 1'b1;
+    repeat (4) @(negedge clk) check_outputs();
+
+    if (sequence_file != 0) $fclose(sequence_file);
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,50 @@
+"""Copies of the project with one netlist edited, run through signoff sim."""
+
+import csv
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDERS = ("spice", "benches", "signoff", "sable_notch", "tests")
+
+
+def make_copy(work, name, netlist, edit):
+    """A copy under build/WORK/NAME whose spice/NETLIST is edit(text)."""
+    copy = ROOT / "build" / work / name
+    if copy.exists():
+        shutil.rmtree(copy)
+    copy.mkdir(parents=True)
+    for folder in FOLDERS:
+        shutil.copytree(ROOT / folder, copy / folder)
+
+    # generated netlists are read by the configuration, so they come along
+    built = ROOT / "build" / "spice"
+    if not built.is_dir():
+        raise SystemExit("error: build/spice is missing, run 'make netlists' first")
+    shutil.copytree(built, copy / "build" / "spice")
+
+    path = copy / "spice" / netlist
+    path.write_text(edit(path.read_text()))
+    return copy
+
+
+def run_bench(copy, bench, corners, row, count, samples=0):
+    """Runs BENCH at CORNERS and returns {corner: [values of ROW]}, COUNT values each."""
+    out = copy / "build" / "signoff" / "variant"
+    command = ["signoff", "sim", "-j", "2", "--out", str(out), "signoff/modulator.toml", bench,
+               "--corner", ",".join(corners), "--samples", str(samples)]
+    result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    print(result.stdout, end="")
+    values = {corner: [] for corner in corners}
+    table = out / "spec" / "values.csv"
+    if table.exists():
+        with table.open() as handle:
+            for entry in csv.DictReader(handle):
+                if entry["row"] == row and entry["where"] in values:
+                    values[entry["where"]].append(float(entry["value"]))
+    for corner in corners:
+        if len(values[corner]) != count:
+            print(result.stderr, end="")
+            raise SystemExit(f"error: {row} at {corner} gave {len(values[corner])} figures, not {count}")
+    return values

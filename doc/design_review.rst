@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. A second reading of the plan and the specification
+added cases S1 to S4. Each finding below was worked as a failing case, and the plan
+or the circuit was changed where it held. No limit was eased.
+
+The state column says what stands today: *run* means a bench or test exercises the
+fix and prints its figure, *pending* means the part that covers it is not built and
+the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - Started from rest, the reversed test branch rings x2 by only +15 and
+       -18 mV, so 16 mV of effective comparator offset leaves y stuck and the
+       code at 0.
+     - blocking
+     - LFSR dither of 0.15 unit on I1 in test mode (15-bit LFSR, non-zero seed,
+       parked at vcm in normal mode), offset budget of 15 mV at the comparator.
+     - ``testmode`` bench from rest at every corner; ``make testmode-mismatch``
+       (30 samples at ss_cold, lists any sample whose y never toggles); the model
+       runs at forced offsets
+     - run; model pending
+   * - R2
+     - With 12 mV of offset a notch at +0.8% locks on 1/13 of the clock and
+       reads 0.51% off.
+     - serious
+     - The same dither, and a mapping fitted over the model's notch and offset
+       spreads.
+     - ``test_code`` row of the model
+     - pending
+   * - R3
+     - With the first test DAC size and the dither, I2 peaks at 68 to 72% of its
+       swing at tt and ff_cold.
+     - serious
+     - Test DAC cut to 0.37 unit. The swing is the settled peak.
+     - ``testmode_swing`` row at every corner
+     - run
+   * - R4
+     - One MIM instance of the total area is not a unit ratio, because the kit
+       adds an edge term per side. k1 comes out 1.0% high.
+     - serious
+     - Every ratio capacitor is separate 5 um units, fractional cells are sized
+       with the edge term (5.15 sqrt(f) - 0.15 um).
+     - ``notch`` bench, schematic now and the extracted core once drawn
+     - run on the schematic; layout pending
+   * - R5
+     - The finite-gain shift of a parasitic-insensitive LDI loop is negative
+       (-0.16% at 60 dB), so a predistortion with the paper's sign doubles the
+       error.
+     - serious
+     - k1 k2 raised by the rounding plus about 4.1/A with a 0.92-unit trim cell
+       in the I1 integrating capacitor.
+     - known-answer test of the notch arithmetic (A = 1000);
+       ``make notch-trim`` (tt and ss_hot, with and without the trim cell)
+     - run
+   * - R6
+     - At cap high an op-amp at 60 degrees on the nominal load has 57.8 degrees
+       and settles in 85 ns.
+     - serious
+     - Designed for 64 degrees and a beta-GBW of 22 MHz with cap-high loads at
+       ss, slew of 30 V/us.
+     - ``settling`` and ``stability`` rows at ss_cold and ss_hot;
+       ``make miller-sweep`` (Miller capacitor at -10, 0 and +10%)
+     - run
+   * - R7
+     - Whole-circuit runs of 10 minutes and sample runs of 30 s do not fit a
+       30-minute CI on 8 cores.
+     - serious
+     - Whole-circuit runs of 450 and 300 clocks, notch runs of 48 clocks, faults
+       aimed at short benches.
+     - ``.ci/run`` prints its wall time and the time of each bench
+     - run
+   * - R8
+     - With a 22-unit I1, b and a1 are 4.5% low and the signal transfer drops.
+     - minor
+     - Both integrating capacitors are 21 units.
+     - ``function_typical`` row (tone_dbfs at tt)
+     - run
+   * - R9
+     - The SNDR budget left out the tone phase and the sampled op-amp noise.
+     - minor
+     - Budget restated, op-amp noise joins the .noise estimate.
+     - ``sndr`` rows of the model
+     - pending
+   * - R10
+     - Swapping the 7 and 14 counts keeps k1 k2 and no row sees it.
+     - minor
+     - The k1 fault draws 8 units instead of 7 and is aimed at the sndr row.
+     - the fault entry, with the model
+     - pending
+   * - S1
+     - A parasitic-insensitive damping branch is delay-free and subtracts
+       d x2[n+1], which puts the relay 2.3% low (about 607 counts), beside the
+       2/27 lock. No row compares the oscillation with the model.
+     - serious
+     - The damping capacitor is toggled: its plate takes V2 in phi2 and is dumped
+       on I2's virtual ground in phi1, so it subtracts d x2[n].
+     - ``testmode`` prints osc_khz at every corner; the row holding it within 1%
+       of the model's comes with the model
+     - run; comparison pending
+   * - S2
+     - A mapping with alpha = 0 passes the test_code row for any code, because
+       the whole notch budget is under 0.5%.
+     - serious
+     - The mapping is fitted over a deliberate notch sweep of at least
+       +-1%, and the model bench adds runs with k1 k2 shifted by +-2% to
+       testcode_error_pct.
+     - ``test_code`` row of the model
+     - pending
+   * - S3
+     - A standard-threshold switch at vcm is in subthreshold at ss_cold (22 kohm
+       for a 2/4 um pair).
+     - serious
+     - Every switch is an lvt transmission gate, sized for a 2.5 ns time constant
+       into the 14-unit branch at cap high.
+     - ``switch`` rows (plate, shared and fractional switches at every corner)
+     - run
+   * - S4
+     - Blocks that meet the plan's offset sigmas (2 mV op-amp, 5 mV comparator)
+       give 8.5 mV effective sigma, so 8% of parts break the 15 mV budget.
+     - serious
+     - Op-amp sigma tightened to 0.8 mV and comparator sigma to 2.5 mV, leaving
+       about 3 mV for switch charge.
+     - own offset rows of the op-amp and the comparator (30 samples);
+       ``make testmode-mismatch``
+     - run

@@ -1,0 +1,1 @@
+"""Measurements on the sable-notch modulator's simulated waveforms."""
