@@ -1,4 +1,4 @@
-sable-notch notch bench: resonator state matrix from 32 idle clocks of the loop
+sable-notch notch bench: resonator state matrix from 24 idle clocks of the loop
 .include spice/sable_notch.spice
 .param period=166.6667n
 
@@ -28,7 +28,10 @@ cy y 0 55f
 .ic v(xloop.v1)=0.9 v(xloop.vg1)=0.9 v(xloop.v2)=0.9 v(xloop.vg2)=0.9
 
 .save v(y) v(xloop.v1) v(xloop.v2)
-.tran 1n 5.6u
+* Gear, because trapezoidal ringing on the comparator clock can glitch a decision
+* after the instant at which the fit samples y.
+.option method=gear
+.tran 1n 4.3u
 
 .control
 set wr_singlescale

@@ -25,7 +25,7 @@ def main():
     rows = []
     for label, edit in variants:
         copy = make_copy("notch_trim", label.replace(" ", "_"), "resonator_core.spice", edit)
-        for corner, (error,) in run_bench(copy, "notch", CORNERS, "notch", 1).items():
+        for corner, (error,) in run_bench(copy, "notch", CORNERS, "notch", 1, figure="notch_error_pct").items():
             rows.append((label, corner, error))
 
     print()

@@ -32,6 +32,9 @@ cy y 0 50f
 .ic v(xdut.xloop.v1)=0.9 v(xdut.xloop.vg1)=0.9 v(xdut.xloop.v2)=0.9 v(xdut.xloop.vg2)=0.9
 
 .save v(y) v(xdut.xloop.v1) v(xdut.xloop.v2)
+* Trapezoidal integration rings on the comparator clock at this step and flips
+* decisions of up to tens of mV, so the whole-circuit runs use Gear.
+.option method=gear
 .tran 10n 50.01u
 
 .control

@@ -1,6 +1,7 @@
 """Copies of the project with one netlist edited, run through signoff sim."""
 
 import csv
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -29,8 +30,19 @@ def make_copy(work, name, netlist, edit):
     return copy
 
 
-def run_bench(copy, bench, corners, row, count, samples=0):
-    """Runs BENCH at CORNERS and returns {corner: [values of ROW]}, COUNT values each."""
+def printed(stdout, bench, corner, figure):
+    """The single value of FIGURE on signoff sim's summary line of BENCH at CORNER."""
+    line = re.search(rf"^{bench} {corner}: (.*)$", stdout, re.MULTILINE)
+    value = line and re.search(rf"\b{figure}=([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?:,|$)", line.group(1))
+    return [float(value.group(1))] if value else []
+
+
+def run_bench(copy, bench, corners, row, count, samples=0, figure=None):
+    """Runs BENCH at CORNERS and returns {corner: [values of ROW]}, COUNT values each.
+
+    A row with samples has no entry in values.csv for a single run, so FIGURE, where
+    given, is read from the summary line instead.
+    """
     out = copy / "build" / "signoff" / "variant"
     command = ["signoff", "sim", "-j", "2", "--out", str(out), "signoff/modulator.toml", bench,
                "--corner", ",".join(corners), "--samples", str(samples)]
@@ -44,6 +56,8 @@ def run_bench(copy, bench, corners, row, count, samples=0):
                 if entry["row"] == row and entry["where"] in values:
                     values[entry["where"]].append(float(entry["value"]))
     for corner in corners:
+        if figure and not values[corner]:
+            values[corner] = printed(result.stdout, bench, corner, figure)
         if len(values[corner]) != count:
             print(result.stderr, end="")
             raise SystemExit(f"error: {row} at {corner} gave {len(values[corner])} figures, not {count}")

@@ -30,7 +30,8 @@ the case stands in ``signoff/pending``.
      - ``testmode`` bench from rest at every corner; ``make testmode-mismatch``
        (30 samples at ss_cold, lists any sample whose y never toggles); the model
        runs at forced offsets
-     - run; model pending
+     - testmode run; the mismatch target is written but not run yet; model
+       pending
    * - R2
      - With 12 mV of offset a notch at +0.8% locks on 1/13 of the clock and
        reads 0.51% off.
@@ -61,8 +62,10 @@ the case stands in ``signoff/pending``.
      - serious
      - k1 k2 raised by the rounding plus about 4.1/A with a 0.92-unit trim cell
        in the I1 integrating capacitor.
-     - known-answer test of the notch arithmetic (A = 1000);
-       ``make notch-trim`` (tt and ss_hot, with and without the trim cell)
+     - known-answer test of the notch arithmetic (A = 1000 gives -0.154% for
+       these counts); ``make notch-trim``, recorded in doc/records/notch-trim.md
+       (+0.065% at tt and +0.035% at ss_hot with the trim, -0.12% and -0.16%
+       without)
      - run
    * - R6
      - At cap high an op-amp at 60 degrees on the nominal load has 57.8 degrees
@@ -71,16 +74,19 @@ the case stands in ``signoff/pending``.
      - Designed for 64 degrees and a beta-GBW of 22 MHz with cap-high loads at
        ss, slew of 30 V/us.
      - ``settling`` and ``stability`` rows at ss_cold and ss_hot;
-       ``make miller-sweep`` (Miller capacitor at -10, 0 and +10%)
+       ``make miller-sweep``, recorded in doc/records/miller-sweep.md (settling
+       grows smoothly from 40 to 61 ns, no jump)
      - run
    * - R7
      - Whole-circuit runs of 10 minutes and sample runs of 30 s do not fit a
        30-minute CI on 8 cores.
      - serious
-     - Whole-circuit runs of 450 and 300 clocks, notch runs of 48 clocks, faults
+     - Whole-circuit runs of 450 and 300 clocks, notch runs of 24 clocks, faults
        aimed at short benches.
      - ``.ci/run`` prints its wall time and the time of each bench
-     - run
+     - run; the gate-level test logic and Gear integration make a whole-circuit
+       run about 20 minutes and a notch run about 40 s, so CI misses its
+       30-minute aim (see design_notes.md)
    * - R8
      - With a 22-unit I1, b and a1 are 4.5% low and the signal transfer drops.
      - minor

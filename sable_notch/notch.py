@@ -19,6 +19,9 @@ I2_BRANCHES = {"k2": 14, "a2": 6}
 # regressors of the fit scaled to unit norm; above this it can't tell M from B and c
 WORST_CONDITION = 1e6
 
+# rms misfit of the state update, in V; a clean loop run fits within about 0.05 mV
+WORST_RESIDUAL = 1e-3
+
 
 class NotchError(WaveformError):
     pass
@@ -156,7 +159,12 @@ def main(argv=None):
 
     waveform = read(args.file)
     x1, x2, y = sampled_states(waveform, args.first_s, args.samples, args.clock_hz, args.threshold, args.columns, args.column)
-    notch = Notch(fit_states(x1, x2, y).matrix, args.clock_hz)
+    fit = fit_states(x1, x2, y)
+    if not fit.residual <= WORST_RESIDUAL:
+        raise NotchError(f"the states miss a linear update by {fit.residual * 1e3:.3g} mV rms "
+                         f"(at most {WORST_RESIDUAL * 1e3:g} mV); a decision glitched, an integrator "
+                         "clipped or the instants are off")
+    notch = Notch(fit.matrix, args.clock_hz)
 
     # the row bounds the size of the error; notch_khz keeps its sign
     print_figure("notch_error_pct", abs(notch.error_pct))

@@ -132,7 +132,7 @@ xs2tc_n vcm phi2d t2a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 xs2tc_p vcm phi2db t2a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2tr_n dact phi1d t2a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2tr_p dact phi1db t2a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xct2 n2 t2a sky130_fd_pr__cap_mim_m3_1 w=2.983 l=2.983 $ 0.37 unit with the kit's 0.15 um edge term
+xct2 n2 t2a sky130_fd_pr__cap_mim_m3_1 w=3.107 l=3.107 $ 0.40 unit with the kit's 0.15 um edge term, for about 40% and 60% swing
 
 * I2 plate b, shared by k2, a2 and the test DAC
 xs2nc_n vcm phi2 n2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries 20.4 units of charge
@@ -144,13 +144,13 @@ xs2ng_p vg2 phi1b n2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96
 * The toggled plate takes V2 in phi2 and dumps it on the virtual ground in phi1, so
 * I2 loses d x2[n] of the held state. A parasitic-insensitive inverting branch
 * would subtract d x2[n+1] instead and pull the relay 2.3% low.
-xs2dv_n v2 phi2d dmp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 53 fF load
-xs2dv_p v2 phi2db dmp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2dg_n dmpg phi1 dmp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2dg_p dmpg phi1b dmp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2dv_n v2 phi2d dmp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ smallest gate, its junctions add to the damping
+xs2dv_p v2 phi2db dmp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2dg_n dmpg phi1 dmp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2dg_p dmpg phi1b dmp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2dt_n vg2 test dmpg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the damping path in normal mode
 xs2dt_p vg2 testb dmpg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcd2 dmp vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcd2 dmp vcm sky130_fd_pr__cap_mim_m3_1 w=4.68 l=4.68 $ 0.88 unit, the toggled plate's junctions make up the rest of d = 1/21
 
 * I2 integrating capacitor, 21 units
 xci2_1 vg2 v2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5

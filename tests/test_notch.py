@@ -127,15 +127,23 @@ def test_command_line(tmp_path):
     assert float(figures["pole_radius"]) == pytest.approx(expected.pole_radius, rel=1e-6)
 
 
-def test_command_line_sampling_y_in_phi1_reads_wrong(tmp_path):
+def test_command_line_refuses_y_sampled_in_phi1(tmp_path):
     matrix = plan_matrix(1000)
     x1, x2, y, _, _ = known_sequence(matrix)
     path = states_file(tmp_path / "notch.txt", x1, x2, y, 1e-6)
     # starting half a clock early moves every instant: x off the clock ends, y into phi1
     done = run_notch(path, 1e-6 - 0.5 / CLOCK_HZ, x1.size)
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-    assert float(figures["notch_khz"]) != pytest.approx(plan_notch(1000).frequency_hz / 1e3, rel=1e-3)
+    assert done.returncode != 0 and "miss a linear update" in done.stderr
+    assert "notch_khz" not in done.stdout
+
+
+def test_command_line_fails_when_the_decisions_are_one_clock_late(tmp_path):
+    x1, x2, y, _, _ = known_sequence(plan_matrix(1000))
+    late = np.concatenate([[y[0]], y[:-1]])
+    path = states_file(tmp_path / "notch.txt", x1, x2, late, 1e-6)
+    done = run_notch(path, 1e-6, x1.size)
+    assert done.returncode != 0 and "miss a linear update" in done.stderr
+    assert "notch_error_pct" not in done.stdout
 
 
 def test_command_line_fails_without_decisions(tmp_path):

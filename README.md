@@ -51,7 +51,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make sim     # the whole modulator on transistors at typical, prints the tone amplitude
     make test    # the test command that CI calls: builds the netlists and runs pytest
 
-`make sim` takes about ten minutes on one core. `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make sim` takes about twenty minutes on one core, because the gate-level test logic and Gear integration make the whole circuit slow to simulate. `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## Tools
 

@@ -20,6 +20,30 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **Stacked diode cascodes do not fit the supply.** On the PMOS side they need 2 × 1.25 V at ss_cold, more than 1.62 V, so the bias tree uses self-cascodes with lvt PMOS devices.
 
+## Clock generator
+
+**The late-phase delay came out 5.8 ns at ss_cold against 2.7 ns at ff_cold.** Gate delays alone spread 2.5:1 over the corners, and the slow RC ramp fed a standard-threshold inverter with almost no overdrive at ss_cold. The delay and the non-overlap feedback now come from a poly resistor and a MIM capacitor (about 1.7:1 over the corners), squared up by low-threshold inverters.
+
+**The poly resistors were drawn 0.5 µm wide,** which is not one of the kit's standard widths. They are now 0.69 µm wide, with the lengths tuned again at every corner.
+
+## Comparator
+
+**The comparator decided on its own kickback.** With x2 driven through 2 kΩ and 1 pF, the input took a 27 mV kick at evaluation against 3 mV on the decoupled vcm, which reads as an offset of tens of mV. The input gates are now sampled onto 0.14 pF MIM capacitors and floated before the tail turns on, three inverter delays after the samplers open (one delay was not enough and left about 2 mV).
+
+**The comparator showed 7.8 mV of hysteresis.** A NAND latch sat directly on the StrongARM outputs, and its load changed with its state. Inverters now sit in between, with a NOR latch behind them.
+
+**y glitched near threshold at ss_cold.** Both StrongARM outputs dip together before they separate, and the first output detectors were skewed the wrong way, so they fired on the losing side. The detectors now have a strong low-threshold pull-down and a weak pull-up.
+
+**Decisions at ss_cold remembered the previous one.** NMOS-only samplers could not track near vcm because of body effect. The samplers are transmission gates.
+
+**The first decision had no defined start.** A `.nodeset` on the latch was lost at ff_cold, and with latch high at time zero the StrongARM outputs sat at 0.78 V. The cell sets `.ic` on its latch and on both StrongARM outputs, and the benches start with clk high and skip the first decision.
+
+**In the whole loop, decisions flipped for inputs of up to 40 mV.** The loop runs showed the comparator resolving against inputs that it resolved correctly alone. Trapezoidal integration at the 1 ns step rang on the comparator clock (1.54 V, 1.90 V, 1.71 V on consecutive points), which briefly released the reset devices during regeneration. With Gear integration the same 60 clocks of test mode gave no wrong decision, so every bench that depends on the decisions runs with `method=gear`. The notch bench fits its coefficients against the decisions that were actually made, so it keeps the faster trapezoidal rule.
+
+## Feedback DAC
+
+**Reference decoupling was sized against droop, not settling.** A 7-unit plate switched by 0.4 V onto 4.1 pF droops a reference by about 40 mV, and the 50 Ω source restores it with a 0.2 ns time constant, so the switches set the plate settling. The 4.1 pF MIM decoupling on vrefp, vrefn and vcm also keeps vcm quiet for the comparator.
+
 ## Test logic
 
 **Yosys reported that dither had no driver.** The kit cells were black boxes with no pin directions. The synthesis script now reads the Liberty with `read_liberty -lib` first.
@@ -35,3 +59,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 ## Resonator core
 
 **The first test-mode run oscillated 1.6% low with twice the planned damping.** The phase sources of a private check overlapped phi2d with the next phi1 by about 1 ns, which shorted V2 to I2's virtual ground through the toggled damping plate. With the phases non-overlapping, the relay runs at 455.2 kHz. The clock generator's non-overlap rows (3 to 8 ns at every corner) guard the real circuit against the same fault.
+
+**The whole-circuit runs take about 10 minutes a corner instead of the planned 7.** The gate-level test logic (19 cells, 498 transistors) makes the matrix load about seven times that of the analog loop alone (3700 against 1082 circuit equations), even when its clock is held. The tone and test-mode benches therefore run with a 10 ns print step, which lets the step grow between clock edges. The run time stands as a known miss of the plan's 7-minute target.
+
+**The test-mode swing of I1 came out 28.6% at tt, under the 30% floor.** A fit of the state update in test mode gave a damping of 0.060 against the planned 1/21, because the junctions of the two 2/4 µm switches on the toggled plate add about a quarter of a unit. The relay amplitude follows the ratio of the test DAC to the damping, so both integrators came out low (28.6% and 47.3%). The damping switches are now 1/2 µm, the damping capacitor is 0.88 unit so that capacitor and junctions make 1/21 together, and the test DAC is 0.40 unit. The difference equations then give about 40% and 57%, inside the 30 to 70% window with room for the spread.
