@@ -44,9 +44,12 @@ the case stands in ``signoff/pending``.
      - With the first test DAC size and the dither, I2 peaks at 68 to 72% of its
        swing at tt and ff_cold.
      - serious
-     - Test DAC cut to 0.37 unit. The swing is the settled peak.
+     - Test DAC cut to 0.37 unit. The swing is the settled peak. On transistors
+       the damping came out 0.060 instead of 1/21 and the swing of I1 28.6%,
+       so the damping capacitor is now 0.88 unit with 1/2 um switches and the
+       test DAC 0.40 unit (39.9% and 62.3% at tt in the loop alone).
      - ``testmode_swing`` row at every corner
-     - run
+     - run; unmet at tt (I2 74.6% with the LFSR dither), pending
    * - R4
      - One MIM instance of the total area is not a unit ratio, because the kit
        adds an edge term per side. k1 comes out 1.0% high.
@@ -84,9 +87,10 @@ the case stands in ``signoff/pending``.
      - Whole-circuit runs of 450 and 300 clocks, notch runs of 24 clocks, faults
        aimed at short benches.
      - ``.ci/run`` prints its wall time and the time of each bench
-     - run; the gate-level test logic and Gear integration make a whole-circuit
-       run about 20 minutes and a notch run about 40 s, so CI misses its
-       30-minute aim (see design_notes.md)
+     - run; missed. With the gate-level test logic and Gear integration, the
+       last full run took 68 minutes on 8 cores: up to 53 minutes for a tone
+       run (ff_cold), 36 minutes for a test-mode run and up to 89 s for a notch
+       run (see design_notes.md)
    * - R8
      - With a 22-unit I1, b and a1 are 4.5% low and the signal transfer drops.
      - minor
@@ -130,7 +134,8 @@ the case stands in ``signoff/pending``.
      - serious
      - Every switch is an lvt transmission gate, sized for a 2.5 ns time constant
        into the 14-unit branch at cap high.
-     - ``switch`` rows (plate, shared and fractional switches at every corner)
+     - ``switch_plate``, ``switch_shared`` and ``switch_k2_branch`` rows at every
+       corner (1.70 kohm, 0.84 kohm and 2.19 ns at ss_cold)
      - run
    * - S4
      - Blocks that meet the plan's offset sigmas (2 mV op-amp, 5 mV comparator)
@@ -138,6 +143,7 @@ the case stands in ``signoff/pending``.
      - serious
      - Op-amp sigma tightened to 0.8 mV and comparator sigma to 2.5 mV, leaving
        about 3 mV for switch charge.
-     - own offset rows of the op-amp and the comparator (30 samples);
-       ``make testmode-mismatch``
-     - run
+     - own offset rows of the op-amp (sigma 0.72 mV) and the comparator (sigma
+       1.86 mV), 30 samples at tt; ``make testmode-mismatch`` for the sum with
+       switch charge
+     - blocks run; the mismatch target is not run yet

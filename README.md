@@ -42,7 +42,50 @@ Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_
 
 ## Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` of the `signoff run signoff/modulator.toml` that `.ci/run` made on a clean clone of commit 0ce9ead, on the 8-core development machine (68 minutes in all). Every measured figure comes from the transistor schematic: the status says "met on the schematic" or "missed on the schematic". No figure comes from the model or from an extracted layout yet, because neither exists; those rows read "not measured" and stand in signoff/pending, as does the test-mode swing at tt.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| In-band SNDR, 445 to 465 kHz, -6 dBFS tone, 65536 samples (model) | at least 50 |  | dB |  |  |  | not measured |
+| In-band SNDR in 30 of 30 mismatch samples, slow, 1.62 V, -40 and 85 C (model) | at least 50 |  | dB |  |  |  | not measured |
+| Model tone amplitude against the whole circuit with the extracted core, absolute difference | at least 0, at most 0.5 |  | dB |  |  |  | not measured |
+| Notch error against 455 kHz, from the extracted core's resonator coefficients, every corner and mismatch sample | at least 0, at most 1 | 0.00035545 | % | ss_cold sample 8 | 0.00035545 | 0.58934 | met on the schematic |
+| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 55.208 | ns | ss_hot | 47.505 | 55.208 | met on the schematic |
+| Notch read through the test code and the datasheet's fixed linear mapping, error against the notch, every corner and mismatch sample (model) | at least 0, at most 0.5 |  | % |  |  |  | not measured |
+| Power from every supply, reference and bias port at typical, 1.8 V, 27 C (transistors) | at least 0, at most 3.2 | 0.60037 | mW | tt | 0.60037 | 0.60037 | met on the schematic |
+| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, at typical | at least -7, at most -5 | -6.0233 | dBFS | tt | -6.0233 | -6.0233 | met on the schematic |
+| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, every corner | at least -7, at most -5 | -6.0472 | dBFS | ss_hot | -6.0472 | -6.0233 | met on the schematic |
+| Settled test-mode oscillation amplitude of each integrator, share of its design swing (transistors) | at least 30, at most 70 | 74.649 | % | tt | 40.67 | 74.649 | missed on the schematic |
+| Phase margin of each op-amp in its integrating-phase feedback network, with its real load | at least 60 | 68.251 | deg | ff_cold | 68.251 | 90.631 | met on the schematic |
+| Failures of the counter's self-checking bench around the model | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Outputs left unknown after reset in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing, DRC and electrical violations of the routed counter | at least 0, at most 0 |  |  |  |  |  | not measured |
+| In-band SNDR, stretch (model) | at least 54 |  | dB |  |  |  | not measured (stretch) |
+| Notch error, stretch (extracted) | at least 0, at most 0.5 | 0.58934 | % | ff_cold sample 22 | 0.00035545 | 0.58934 | missed on the schematic (stretch) |
+| On-resistance of a 6/12 um lvt branch-plate switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 2 | 1.7043 | kohm | ss_cold | 0.39401 | 1.7043 | met |
+| On-resistance of a 12/24 um lvt shared plate-b switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 1 | 0.84467 | kohm | ss_cold | 0.19709 | 0.84467 | met |
+| Time constant of the 14-unit k2 branch at cap high through its plate and shared switches (schematic) | at least 0, at most 2.5 | 2.1876 | ns | ss_cold | 0.50729 | 2.1876 | met |
+| Non-overlap from the fall of each late phase to the rise of the other early phase, 0.3 pF on every phase | at least 3, at most 8 | 3.5656 | ns | ff_cold | 3.5656 | 7.1716 | met on the schematic |
+| Fall of phi1d and phi2d after phi1 and phi2 | at least 1.5, at most 3 | 2.826 | ns | ss_hot | 1.679 | 2.826 | met on the schematic |
+| Comparator decision time for 1 mV, latch rise to y at mid-rail, with the DAC, test-logic and pin loads | at least 0, at most 5 | 1.251 | ns | ff_cold | 1.251 | 2.4432 | met on the schematic |
+| Comparator kickback on x2 (2 kohm, 1 pF) and vcm, 10 ns after each latch edge | at least 0, at most 1 | 0 | mV | tt | 0 | 0.2681 | met on the schematic |
+| Comparator input-referred offset, sigma over 30 mismatch samples | at most 2.5 | 1.8623 | mV | tt, sigma of 30 samples | 1.8623 | 1.8623 | met on the schematic |
+| Comparator offset without mismatch, from the kickback and charge injection of the real source impedances | at least -1, at most 1 | -0.1241 | mV | ss_cold | -0.1241 | 0.0001 | met on the schematic |
+| DAC plate settling to 0.05% of the 0.4 V step within its phase, I1 (7 units) and I2 (6 units) plates | at least 0, at most 60 | 3.684 | ns | ff_cold | 3.684 | 12.181 | met on the schematic |
+| Time steps with the vrefp and vrefn selections of dac1 and dac2 both on | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Input offset of the op-amp with its bias tree, 30 mismatch samples (schematic) | at most 0.8 | 0.72432 | mV | tt, sigma of 30 samples | 0.72432 | 0.72432 | met on the schematic |
+| Open-loop dc gain of the op-amp, least of 0.5, 0.9 and 1.3 V output (schematic) | at least 60 | 63.709 | dB | ss_cold | 63.709 | 79.992 | met on the schematic |
+| Idle current of one op-amp from vdd, from a transient (schematic) | at least 0, at most 150 | 131.31 | uA | ff_cold | 128.23 | 131.31 | met on the schematic |
+| Voltage across the op-amp's tail device with the inputs at vcm (schematic) | at least 100 | 193.47 | mV | ss_cold | 193.47 | 260.32 | met on the schematic |
+| Largest error of the bias tree's two 10 uA outputs into the op-amps (schematic) | at least 0, at most 5 | 0.022382 | % | ss_cold | 0.022382 | 1.8256 | met on the schematic |
+| Phase margin of each op-amp in its integrating-phase network at the slow corners, the settling budget's own bar (schematic) | at least 64 | 80.203 | deg | ss_hot | 80.203 | 90.631 | met on the schematic |
+| Unity-gain frequency of each op-amp's integrating-phase loop at the slow corners (schematic) | at least 22 | 25.119 | MHz | ss_hot | 25.119 | 50.697 | met on the schematic |
+| Steepest output slope of each integrator in its 0.4 V settling step (schematic) | at least 30 | 35.238 | V/us | tt | 35.238 | 73.36 | met on the schematic |
+| Clocks where the transistor-level dither differs from the RTL's LFSR sequence, 40 clocks after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+
+The loop-only test-mode runs read an oscillation of 456.5 kHz at tt and ss_cold, and the whole circuit in test mode reads 455.7 to 456.5 kHz at the four corners. Power is 0.60 mW at tt against 3.2 mW.
 
 ## Getting started
 
@@ -51,7 +94,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make sim     # the whole modulator on transistors at typical, prints the tone amplitude
     make test    # the test command that CI calls: builds the netlists and runs pytest
 
-`make sim` takes about twenty minutes on one core, because the gate-level test logic and Gear integration make the whole circuit slow to simulate. `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make sim` takes about half an hour on one core, because the gate-level test logic and Gear integration make the whole circuit slow to simulate, and a full `.ci/run` takes about 70 minutes on 8 cores. `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## Tools
 

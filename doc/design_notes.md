@@ -20,6 +20,8 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **Stacked diode cascodes do not fit the supply.** On the PMOS side they need 2 × 1.25 V at ss_cold, more than 1.62 V, so the bias tree uses self-cascodes with lvt PMOS devices.
 
+**One notch run read 444 kHz with a pole radius of 0.991.** That run (tt, without the trim cell) missed a linear state update by 30 mV rms, against 0.05 mV for a clean run, most likely because trapezoidal ringing glitched a decision after the instant at which the fit samples y (the run was not traced further). The fit had no way to notice. The notch command now refuses a fit that misses by more than 1 mV rms, and the notch bench runs with Gear integration. The same run then read 454.4 kHz.
+
 ## Clock generator
 
 **The late-phase delay came out 5.8 ns at ss_cold against 2.7 ns at ff_cold.** Gate delays alone spread 2.5:1 over the corners, and the slow RC ramp fed a standard-threshold inverter with almost no overdrive at ss_cold. The delay and the non-overlap feedback now come from a poly resistor and a MIM capacitor (about 1.7:1 over the corners), squared up by low-threshold inverters.
@@ -60,6 +62,8 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The first test-mode run oscillated 1.6% low with twice the planned damping.** The phase sources of a private check overlapped phi2d with the next phi1 by about 1 ns, which shorted V2 to I2's virtual ground through the toggled damping plate. With the phases non-overlapping, the relay runs at 455.2 kHz. The clock generator's non-overlap rows (3 to 8 ns at every corner) guard the real circuit against the same fault.
 
-**The whole-circuit runs take about 10 minutes a corner instead of the planned 7.** The gate-level test logic (19 cells, 498 transistors) makes the matrix load about seven times that of the analog loop alone (3700 against 1082 circuit equations), even when its clock is held. The tone and test-mode benches therefore run with a 10 ns print step, which lets the step grow between clock edges. The run time stands as a known miss of the plan's 7-minute target.
+**The whole-circuit runs take far longer than the planned 7 minutes.** The gate-level test logic (19 cells, 498 transistors) makes the matrix load about seven times that of the analog loop alone (3700 against 1082 circuit equations), even when its clock is held, and Gear integration roughly doubles the run time again. In the last full sign-off run, with eight runs sharing eight cores, a tone run took up to 53 minutes (ff_cold) and a test-mode run up to 36 minutes, and the whole CI took 68 minutes. The benches use a 10 ns print step, which lets the step grow between clock edges, and allow 90 minutes a run. The run time stands as a known miss of the plan's 7-minute and 30-minute targets.
 
 **The test-mode swing of I1 came out 28.6% at tt, under the 30% floor.** A fit of the state update in test mode gave a damping of 0.060 against the planned 1/21, because the junctions of the two 2/4 µm switches on the toggled plate add about a quarter of a unit. The relay amplitude follows the ratio of the test DAC to the damping, so both integrators came out low (28.6% and 47.3%). The damping switches are now 1/2 µm, the damping capacitor is 0.88 unit so that capacitor and junctions make 1/21 together, and the test DAC is 0.40 unit. The difference equations then give about 40% and 57%, inside the 30 to 70% window with room for the spread.
+
+**With the 0.40-unit test DAC, I2 peaks at 74.6% at tt.** The loop alone with a periodic dither pattern gave 39.9% and 62.3% at tt, but the whole circuit with the LFSR dither peaks at 46.3% and 74.6% at tt, while ss_cold, ss_hot and ff_cold stay between 40.7% and 65.4%. The difference is most likely the dither sequence, since a random sequence now and then lines up with the relay where a periodic one does not. This was not checked further. This is the second recorded attempt at the swing window, and testmode_swing stays in signoff/pending. A third attempt with a 0.35-unit test DAC (side 2.897 µm) gave 38.3% and 61.6% at tt in one whole-circuit run (`signoff sim ... testmode --corner tt`). It has not been run at the other corners yet, so the committed core keeps the 0.40-unit cell that the last full sign-off run measured.
