@@ -1,21 +1,8 @@
 sable-notch notch bench: resonator state matrix from 24 idle clocks of the loop
 .include spice/sable_notch.spice
-.param period=166.6667n
+.include benches/ports.inc
 
-* supply, references and bias
-vdd vdd 0 {vdd}
-vcm_src vcm_s 0 0.9
-rcm vcm_s vcm 50
-vrefp_src vrefp_s 0 1.3
-rrefp vrefp_s vrefp 50
-vrefn_src vrefn_s 0 0.5
-rrefn vrefn_s vrefn 50
-ibias vdd ibias 10u
-ribias vdd ibias 10meg
-
-* clock and mode
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
-rclk clk_s clk 100
+* mode and input
 vtest test_s 0 0
 rtest test_s test 1k
 vsig sig 0 0.9
