@@ -9,7 +9,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists test sim reset-test miller-sweep notch-trim testmode-mismatch clean
+.PHONY: all netlists test sim reset-test miller-sweep notch-trim testmode-mismatch run-times clean
 
 all: netlists
 
@@ -54,6 +54,17 @@ notch-trim: netlists
 testmode-mismatch: netlists
 	$(RECORD)
 	signoff sim signoff/modulator.toml testmode --corner ss_cold --samples 30 2>&1 | tee -a doc/records/$@.md
+	echo '```' >> doc/records/$@.md
+
+# one tone, one test-mode and one notch run, each alone on one core at tt
+run-times: netlists
+	$(RECORD)
+	for bench in tone testmode notch; do \
+		begin=$$(date +%s); \
+		signoff sim signoff/modulator.toml $$bench --corner tt --samples 0 -j 1 --out build/run-times/$$bench \
+			| grep -E ' = |row ' | tee -a doc/records/$@.md; \
+		echo "$$bench: $$(( $$(date +%s) - begin )) s alone at tt" | tee -a doc/records/$@.md; \
+	done
 	echo '```' >> doc/records/$@.md
 
 clean:
