@@ -9,11 +9,11 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists test sim reset-test miller-sweep notch-trim testmode-mismatch clean
+.PHONY: all netlists test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch clean
 
 all: netlists
 
-netlists: build/spice/test_logic.spice
+netlists: build/spice/test_logic.spice build/cosim/test_logic.vvp
 
 build/synth/test_logic.json: rtl/test_logic.sv flow/synth.tcl
 	mkdir -p build/synth
@@ -23,11 +23,23 @@ build/spice/test_logic.spice: build/synth/test_logic.json flow/yosys_spice.py
 	$(PYTHON) flow/yosys_spice.py $< --top test_logic --ports "clk rst_n test dither" \
 		--kit-spice $(KIT_SPICE) --liberty $(LIBERTY) --source rtl/test_logic.sv --out $@
 
+# RTL compiled for d_cosim in the loop benches (benches/test_logic_cosim.inc)
+build/cosim/test_logic.vvp: rtl/test_logic.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -o $@ $<
+
 # Icarus reset check of the RTL
 reset-test:
 	mkdir -p build
 	bash benches/reset_test.sh | tee build/reset_test.log
 	grep -qx "unknown_outputs = 0" build/reset_test.log
+
+# test-mode entry and exit at every phase of the clock, and from an all-zero register
+entry-test:
+	mkdir -p build/icarus
+	iverilog -g2012 -Wall -o build/icarus/test_entry_tb.vvp benches/test_entry_tb.sv rtl/test_logic.sv
+	vvp -n build/icarus/test_entry_tb.vvp | tee build/icarus/test_entry.log
+	grep -qx "failures = 0" build/icarus/test_entry.log
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,10 @@
-lfsr: test_logic on transistors against the RTL dither sequence
+lfsr: test_logic on transistors against the RTL dither sequence, with the dither's edge timing
 
 .param tclk = {1 / 6e6}
 .param tfirst = 250n
-.param ttest = {tfirst + 20 * tclk}
+* test rises a quarter clock before an edge, as in the Icarus bench, so the synchroniser's
+* latency is not left to a race between test and clk
+.param ttest = {tfirst + 19.75 * tclk}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -17,9 +19,12 @@ rtest test_drive test 100
 
 xdut clk rst_n test dither vdd vss test_logic
 
-* next stage: the dither gate of the feedback DAC, and the wire to it
-xgate dither vss vss vdd vdd dither_gate sky130_fd_sc_hd__inv_1
-cwire dither vss 5f
+* the dither's real load: the feedback DAC's input gates and the top level's wire
+vrefp vrefp 0 1.3
+vrefn vrefn 0 0.5
+vcm vcm 0 0.9
+xdac vss test dither vrefp vrefn vcm dac1 dac2 dact dith testb vdd vss feedback_dac
+cwire dither vss 20f
 
 .save v(clk) v(rst_n) v(test) v(dither)
 

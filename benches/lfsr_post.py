@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Compare the transistor-level dither of the lfsr bench with the RTL's sequence."""
+"""Compare the transistor-level dither of the lfsr bench with the RTL's sequence, and time its edges."""
 
 import os
 import subprocess
@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sable_notch.waveform import WaveformError, read  # noqa: E402
+from sable_notch.waveform import WaveformError, print_figure, read  # noqa: E402
 
 CLOCK_HZ = 6e6
 FIRST_EDGE_S = 250e-9
@@ -32,18 +32,59 @@ def rtl_sequence(work):
     return np.array(bits)
 
 
+def crossings(time, values, level, rising):
+    """Instants where values cross level in one direction, linearly interpolated."""
+    above = values > level
+    starts = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
+    v0, v1 = values[starts], values[starts + 1]
+    return time[starts] + (level - v0) / (v1 - v0) * (time[starts + 1] - time[starts])
+
+
+def edge_timing(time, clk, dither, vdd):
+    """Mean clk-to-dither delay at half vdd and mean 10-90% transition time, each for rising and falling dither."""
+    clock_edges = crossings(time, clk, vdd / 2, True)
+    figures = {}
+    for name, rising in (("rise", True), ("fall", False)):
+        middles = crossings(time, dither, vdd / 2, rising)
+        if middles.size == 0:
+            raise WaveformError(f"the dither never {'rises' if rising else 'falls'}, so its timing can't be read")
+        starts = crossings(time, dither, (0.1 if rising else 0.9) * vdd, rising)
+        ends = crossings(time, dither, (0.9 if rising else 0.1) * vdd, rising)
+        delays, transitions = [], []
+        for middle in middles:
+            before = clock_edges[clock_edges < middle]
+            start, end = starts[starts < middle], ends[ends > middle]
+            if before.size == 0 or start.size == 0 or end.size == 0:
+                raise WaveformError(f"a dither {name} at {middle:.6g} s has no clk edge or no full swing around it")
+            delay = middle - before[-1]
+            if not 0 < delay < 0.5 / CLOCK_HZ:
+                raise WaveformError(f"a dither {name} at {middle:.6g} s comes {delay:.6g} s after the last clk edge")
+            delays.append(delay)
+            transitions.append(end[0] - start[-1])
+        figures[f"clk_to_dither_{name}_ns"] = 1e9 * np.mean(delays)
+        figures[f"dither_{name}_ns"] = 1e9 * np.mean(transitions)
+    return figures
+
+
+def mismatches(dither, expected, vdd):
+    """Samples more than 10% of vdd off the RTL's level, so a wrong bit and a weak level both count."""
+    return int(np.sum(np.abs(dither - vdd * expected) > 0.1 * vdd))
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     expected = rtl_sequence(work)
+    waveform = read(work / "lfsr.txt")
 
     # a quarter clock before each rising edge, in phi2, well after clk-to-q
     instants = FIRST_EDGE_S + np.arange(CLOCKS + 1) / CLOCK_HZ - 0.25 / CLOCK_HZ
-    dither = read(work / "lfsr.txt").sample("dither", instants)
+    missed = mismatches(waveform.sample("dither", instants), expected, vdd)
+    timing = edge_timing(waveform.time, waveform.column("clk"), waveform.column("dither"), vdd)
 
-    # a level more than 10% of vdd off its rail counts as a miss, as a wrong bit does
-    mismatches = int(np.sum(np.abs(dither - vdd * expected) > 0.1 * vdd))
-    print(f"lfsr_mismatches = {mismatches}")
+    print(f"lfsr_mismatches = {missed}")
+    for name, value in timing.items():
+        print_figure(name, value)
 
 
 if __name__ == "__main__":

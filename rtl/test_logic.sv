@@ -1,8 +1,8 @@
-// Test-mode logic of the modulator. A 15-bit maximal-length LFSR (x^15 + x^14 + 1) steps on
-// every rising clk edge, at the start of phi1 while the dither plate is parked at vcm, and its
-// top bit drives the dither plate of I1 straight from a flip-flop. rst_n loads a non-zero seed
-// at once and is released through two flip-flops, so every bit leaves reset on the same edge.
-// The register runs on with test low, because the feedback DAC then holds the plate at vcm.
+// Test-mode logic of the modulator. The test pin is asynchronous, so it passes a two-flip-flop
+// synchroniser, and only the synchronised level (test_sync) acts on the logic. While test_sync
+// is low the 15-bit LFSR (x^15 + x^14 + 1) is held at its seed, so nothing toggles during
+// conversion and every test-mode entry replays the same dither; while it is high the LFSR steps
+// on every rising clk edge and its top bit drives the dither plate of I1 straight from a flip-flop.
 `timescale 1ns / 1ps
 
 module test_logic (
@@ -20,7 +20,7 @@ module test_logic (
 
   // reset release
   // A release inside the recovery window could let the set and the cleared bits leave reset
-  // on different edges and empty the register, which then locks up at zero.
+  // on different edges, so every flip-flop below is released by this synchronised copy.
   logic [1:0] release_sync;
   logic       core_rst_n;
 
@@ -31,14 +31,28 @@ module test_logic (
 
   assign core_rst_n = release_sync[1];
 
+  // test synchroniser
+  logic [1:0] test_meta;
+  logic       test_sync;
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) test_meta <= '0;
+    else test_meta <= {test_meta[0], test};
+  end
+
+  assign test_sync = test_meta[1];
+
   // dither LFSR
+  // The all-zero state is not on the sequence, so it only follows an upset. Forcing a one into
+  // the feedback there restarts the sequence and leaves every other transition as it was.
   logic [LfsrWidth-1:0] lfsr;
   logic                 feedback;
 
-  assign feedback = lfsr[14] ^ lfsr[13];
+  assign feedback = (lfsr[14] ^ lfsr[13]) | (lfsr == '0);
 
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) lfsr <= LfsrSeed;
+    else if (!test_sync) lfsr <= LfsrSeed;
     else lfsr <= {lfsr[LfsrWidth-2:0], feedback};
   end
 
