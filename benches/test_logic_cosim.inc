@@ -1,7 +1,8 @@
 * test_logic as an Icarus co-simulation of its RTL, for the loop benches
 
 * The bridges are referred to ground, so the deck's vss must be node 0. The compiled model is
-* build/cosim/test_logic.vvp, made by make netlists.
+* build/cosim/test_logic.vvp, made by make netlists. A deck that uses sable_notch_cosim also
+* includes spice/sable_notch.spice, for modulator_loop.
 .subckt test_logic_cosim clk rst_n test dither vdd vss
 
 * pin loads of the synthesised netlist, Liberty tt (19 clock pins, 2 reset pins, 1 test pin)
@@ -17,13 +18,13 @@ acosim [clk_d rst_n_d test_d] [dither_q] logic_rtl
 
 * Timing of the transistor-level cells into the feedback DAC and 20 fF, from the lfsr bench at
 * tt: clk to dither at half vdd 0.4647 ns rising and 0.3782 ns falling, 10-90% edges 0.4519 ns
-* and 0.1948 ns. At ss_cold and ss_hot the delays are 0.65 to 0.86 ns and the edges up to
-* 0.74 ns, so the tt values stand at every corner, within 0.4 ns. The bridge ramps linearly
-* from rail to rail, so each ramp is the 10-90% time over 0.8, and the buffer delay is the
-* clk-to-dither delay less half the ramp and the two 1 ps bridge delays.
-* The input bridge sees clk cross half vdd at the first time point past it, so the dither can
-* lag by part of a step (about 20 to 50 ps in the loop, where the clock generator keeps the
-* steps short at every edge).
+* and 0.1948 ns. Over ff_cold, ss_hot and ss_cold the delays spread from 0.229 to 0.863 ns and
+* the edges from 0.135 to 0.740 ns, so the tt values stand for every corner within 0.4 ns.
+* The bridge ramps linearly from rail to rail, so each ramp is the 10-90% time over 0.8, and the
+* buffer delay is the clk-to-dither delay less half the ramp and the two 1 ps bridge delays.
+* The input bridge sees clk cross half vdd only at the first time point past it, so the dither
+* lags by part of a step. In the loop the clock generator keeps the steps near 50 ps at each
+* edge, and the lag stays under 50 ps.
 adelay dither_q dither_d logic_delay
 .model logic_delay d_buffer(rise_delay=180p fall_delay=254p)
 

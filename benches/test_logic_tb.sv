@@ -53,6 +53,8 @@ module test_logic_tb;
     if (sequence_file != 0) $fwrite(sequence_file, "%b\n", dither);
 
     // dither after each rising edge, read in the low half of the clock
+    // test rises right after the read, a quarter clock before an edge as in the lfsr bench, so
+    // the LFSR holds its seed until the third edge after it and steps from there
     for (int cycle = 1; cycle <= clocks; cycle++) begin
       @(posedge clk);
       #(ClockPeriodNs * 0.75) check_outputs();
