@@ -53,20 +53,102 @@ class Notch:
         return abs(self.pole)
 
 
-def integrate(gain, ratios):
-    """One integration of a parasitic-insensitive integrator with dc gain A.
+SETTINGS = ("phi1", "phi2", "read1", "read2")
+NETS = ("v1", "v2", "vin", "dac1", "dac2", "dact", "dith", "vg1", "vg2")
 
-    Charge at the virtual ground, which sits at -Vout/A, gives
-    Vout_new = (p Vout_old + sum r_j (Va_j - Vb_j)) / (p + sigma/A) with p = 1 + 1/A.
-    Returns (p, 1 / (p + sigma/A)).
+# plate-a net of each branch while it samples and while it integrates, None for vcm
+I1_PLATES = {"b": ("vin", None), "a1": (None, "dac1"), "k1": (None, "v2"), "dither": (None, "dith")}
+I2_PLATES = {"k2": ("v1", None), "a2": (None, "dac2"), "test": (None, "dact")}
+
+
+@dataclass
+class Transfers:
+    """Charge into each virtual ground per volt on each net, by switch setting.
+
+    charge[setting, island, net] is dQ/dV in F, with island 1 or 2 and the island's
+    own net (vg1 or vg2) giving its total capacitance. phi1 and phi2 are the two
+    phases. read1 puts the plate-a switches as in phi1 and the plate-b switches as
+    in phi2, so that I1's virtual ground reads what plate b held at the end of phi1
+    and I2's virtual ground stands alone with the plates of phi1; read2 is the same
+    the other way round.
     """
-    p = 1 + 1 / gain
-    sigma = sum(ratios)
-    return p, 1 / (p + sigma / gain)
+    charge: dict
+
+    def __call__(self, setting, island, net):
+        return self.charge[setting, island, net]
+
+
+def unit_transfers(i1_caps, i2_caps, i1_integrating, i2_integrating):
+    """Transfers of an ideal core: branch capacitors by name (I1_PLATES, I2_PLATES) and nothing else."""
+    charge = {(setting, island, net): 0.0 for setting in SETTINGS for island in (1, 2) for net in NETS}
+
+    def island(setting, number, integrating, caps, plates, joined, phase):
+        charge[setting, number, f"v{number}"] -= integrating
+        charge[setting, number, f"vg{number}"] += integrating
+        if not joined:
+            return
+        for name, cap in caps.items():
+            net = plates[name][phase]
+            if net is not None:
+                charge[setting, number, net] -= cap
+            charge[setting, number, f"vg{number}"] += cap
+
+    # I1 samples in phi1 and integrates in phi2, I2 the other way round
+    for setting, joined1, joined2, phase1, phase2 in (("phi1", False, True, 0, 1), ("phi2", True, False, 1, 0),
+                                                        ("read1", True, False, 0, 1), ("read2", False, True, 1, 0)):
+        island(setting, 1, i1_integrating, i1_caps, I1_PLATES, joined1, phase1)
+        island(setting, 2, i2_integrating, i2_caps, I2_PLATES, joined2, phase2)
+    return Transfers(charge)
+
+
+def state_matrix(transfers, gains, input_caps=(0.0, 0.0)):
+    """State matrix from end of phi1 to end of phi1, states (x1, x2) from the charge transfers.
+
+    Voltages are taken from vcm. An island (a virtual ground, with plate b while that
+    is joined to it) keeps its charge except when a switch joins or splits it, and
+    its charge in a setting is sum over nets of T(setting, island, net) v(net). The
+    op-amp holds v(vg_i) = -x_i / A_i, where A_i is its incremental gain averaged over
+    the swing; its own input adds input_caps[i] to the island's capacitance. With s
+    the states at the end of phi1 and r those at the end of phi2, one clock is four
+    balances:
+
+    - phi2, I1 integrates: vg1 and plate b end phi2 (setting phi2) with the charge
+      that vg1 held alone at the end of phi1 plus what plate b sampled then (read1).
+    - phi2, I2 holds: vg2 ends phi2 (phi2) with the charge it kept alone when plate b
+      left it at the end of phi1 (read1).
+    - phi1, I2 integrates: vg2 and plate b end phi1 (phi1) with the charge of vg2 at
+      the end of phi2 plus what plate b sampled then (read2).
+    - phi1, I1 holds: vg1 ends phi1 (phi1) with the charge it kept when plate b left
+      it at the end of phi2 (read2).
+
+    So B r = C s and A s' = D r, and M = A^-1 D B^-1 C. An island's own capacitance
+    is taken from the setting in which it stood as it was at that instant: vg1 alone
+    at the end of phi1 is setting phi1, vg2 alone at the end of phi2 is phi2. Finite
+    gain thus costs each integrator both pole and branch gain, as in a
+    parasitic-insensitive integrator, and a coupling from a moving net onto a virtual
+    ground acts in the hold phase as well.
+    """
+    def row(setting, island, own_setting=None):
+        coefficients = []
+        for number in (1, 2):
+            gain = gains[number - 1]
+            ground = f"vg{number}"
+            if number == island:
+                ground_charge = transfers(own_setting or setting, island, ground) + input_caps[island - 1]
+            else:
+                ground_charge = transfers(setting, island, ground)
+            coefficients.append(transfers(setting, island, f"v{number}") - ground_charge / gain)
+        return coefficients
+
+    end_of_phi2 = np.array([row("phi2", 1), row("phi2", 2)])
+    from_phi1 = np.array([row("read1", 1, "phi1"), row("read1", 2)])
+    end_of_phi1 = np.array([row("phi1", 1), row("phi1", 2)])
+    from_phi2 = np.array([row("read2", 1), row("read2", 2, "phi2")])
+    return np.linalg.solve(end_of_phi1, from_phi2) @ np.linalg.solve(end_of_phi2, from_phi1)
 
 
 def plan_matrix(gain, k1_units=None, k2_units=None, i1_units=None, i2_units=None, integrating_units=INTEGRATING_UNITS):
-    """State matrix from end of phi1 to end of phi1, states (x1, x2).
+    """State matrix of the unit counts, states (x1, x2) at the end of phi1.
 
     I1 integrates -k1 x2 in phi2 while I2 holds, then I2 integrates +k2 x1 (the new x1) in phi1.
     """
@@ -76,11 +158,8 @@ def plan_matrix(gain, k1_units=None, k2_units=None, i1_units=None, i2_units=None
         i1["k1"] = k1_units
     if k2_units is not None:
         i2["k2"] = k2_units
-    k1, k2 = i1["k1"] / integrating_units, i2["k2"] / integrating_units
-    p1, g1 = integrate(gain, [units / integrating_units for units in i1.values()])
-    p2, g2 = integrate(gain, [units / integrating_units for units in i2.values()])
-    return np.array([[g1 * p1, -g1 * k1],
-                     [g2 * k2 * g1 * p1, g2 * p2 - g2 * k2 * g1 * k1]])
+    transfers = unit_transfers(i1, i2, integrating_units, integrating_units)
+    return state_matrix(transfers, (gain, gain))
 
 
 def plan_notch(gain, clock_hz=CLOCK_HZ, **units):
@@ -100,6 +179,22 @@ class Fit:
     offset: np.ndarray
     condition: float
     residual: float
+    # covariance of the matrix entries, [i, j, k, l] between M[i, j] and M[k, l]
+    covariance: np.ndarray
+
+    def notch_standard_error_pct(self, clock_hz=CLOCK_HZ):
+        """Standard error of the notch, as if the misfit were random, from the entries' covariance."""
+        step = 1e-7
+        centre = Notch(self.matrix, clock_hz).frequency_hz
+        gradient = np.zeros((2, 2))
+        for i in range(2):
+            for j in range(2):
+                nudge = np.zeros((2, 2))
+                nudge[i, j] = step
+                gradient[i, j] = (Notch(self.matrix + nudge, clock_hz).frequency_hz
+                                  - Notch(self.matrix - nudge, clock_hz).frequency_hz) / (2 * step)
+        variance = np.einsum("ij,ijkl,kl->", gradient, self.covariance, gradient)
+        return 100 * np.sqrt(variance) / centre
 
 
 def fit_states(x1, x2, y):
@@ -131,10 +226,16 @@ def fit_states(x1, x2, y):
                          "the states or decisions do not move enough, or y never toggles")
 
     solution = np.linalg.lstsq(scaled, targets, rcond=None)[0] / norms[:, None]
-    residual = np.sqrt(np.mean((regressors @ solution - targets) ** 2))
+    misfit = regressors @ solution - targets
+    residual = np.sqrt(np.mean(misfit ** 2))
     matrix = solution[:2].T
     offset = solution[3] + (np.eye(2) - matrix) @ centre
-    return Fit(matrix, solution[2], offset, condition, residual)
+
+    # each state's row of M shares the regressors, so Cov = Sigma (x) (X'X)^-1 on the state columns
+    spread = misfit.T @ misfit / (steps - regressors.shape[1])
+    inverse = np.linalg.inv(scaled.T @ scaled) / np.outer(norms, norms)
+    covariance = np.einsum("ik,jl->ijkl", spread, inverse[:2, :2])
+    return Fit(matrix, solution[2], offset, condition, residual, covariance)
 
 
 def sampled_states(waveform, first_s, samples, clock_hz, threshold, columns=("x1", "x2"), decision="y"):
@@ -144,6 +245,17 @@ def sampled_states(waveform, first_s, samples, clock_hz, threshold, columns=("x1
     x2 = waveform.sample(columns[1], instants)
     y = to_bits(waveform.sample(decision, instants[:-1] + 0.25 / clock_hz), threshold)
     return x1, x2, y
+
+
+def fitted_notch(path, first_s, samples, clock_hz, threshold, columns=("x1", "x2"), decision="y"):
+    """The fit of a loop run's states, refused when the states miss a linear update."""
+    x1, x2, y = sampled_states(read(path), first_s, samples, clock_hz, threshold, columns, decision)
+    fit = fit_states(x1, x2, y)
+    if not fit.residual <= WORST_RESIDUAL:
+        raise NotchError(f"the states miss a linear update by {fit.residual * 1e3:.3g} mV rms "
+                         f"(at most {WORST_RESIDUAL * 1e3:g} mV); a decision glitched, an integrator "
+                         "clipped or the instants are off")
+    return fit, Notch(fit.matrix, clock_hz)
 
 
 def main(argv=None):
@@ -157,14 +269,7 @@ def main(argv=None):
     parser.add_argument("--column", default="y", help="comparator output")
     args = parser.parse_args(argv)
 
-    waveform = read(args.file)
-    x1, x2, y = sampled_states(waveform, args.first_s, args.samples, args.clock_hz, args.threshold, args.columns, args.column)
-    fit = fit_states(x1, x2, y)
-    if not fit.residual <= WORST_RESIDUAL:
-        raise NotchError(f"the states miss a linear update by {fit.residual * 1e3:.3g} mV rms "
-                         f"(at most {WORST_RESIDUAL * 1e3:g} mV); a decision glitched, an integrator "
-                         "clipped or the instants are off")
-    notch = Notch(fit.matrix, args.clock_hz)
+    _, notch = fitted_notch(args.file, args.first_s, args.samples, args.clock_hz, args.threshold, args.columns, args.column)
 
     # the row bounds the size of the error; notch_khz keeps its sign
     print_figure("notch_error_pct", abs(notch.error_pct))

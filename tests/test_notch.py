@@ -67,6 +67,25 @@ def test_fit_recovers_a_known_matrix():
     assert Notch(fit.matrix, CLOCK_HZ).error_pct == pytest.approx(plan_notch(1000).error_pct, abs=1e-6)
 
 
+def test_standard_error_follows_the_scatter_of_noisy_fits():
+    matrix = plan_matrix(1000)
+    x1, x2, y, feedback, offset = known_sequence(matrix)
+    assert fit_states(x1, x2, y).notch_standard_error_pct() < 1e-9
+
+    # the same decisions with a random error in each update, as the regression assumes
+    rng = np.random.default_rng(7)
+    notches, errors = [], []
+    for _ in range(400):
+        states = [np.array([x1[0], x2[0]])]
+        for decision in y:
+            states.append(matrix @ states[-1] + feedback * decision + offset + rng.normal(0, 1e-4, 2))
+        states = np.array(states)
+        fit = fit_states(states[:, 0], states[:, 1], y)
+        notches.append(Notch(fit.matrix, CLOCK_HZ).error_pct)
+        errors.append(fit.notch_standard_error_pct())
+    assert np.median(errors) == pytest.approx(np.std(notches), rel=0.2)
+
+
 def test_fit_with_the_decisions_one_clock_late_is_wrong():
     matrix = plan_matrix(1000)
     x1, x2, y, _, _ = known_sequence(matrix)

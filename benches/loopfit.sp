@@ -1,0 +1,48 @@
+sable-notch loop fit bench: resonator state matrix from 24 idle clocks of the loop
+.include spice/sable_notch.spice
+.include benches/ports.inc
+
+* mode and input
+vtest test_s 0 0
+rtest test_s test 1k
+vsig sig 0 0.9
+rin sig vin 1k
+
+* the loop alone, with the dither parked as in normal mode
+xloop vdd 0 vin vcm vrefp vrefn ibias clk test 0 y modulator_loop
+cy y 0 55f
+
+.ic v(xloop.v1)=0.9 v(xloop.vg1)=0.9 v(xloop.v2)=0.9 v(xloop.vg2)=0.9
+
+.save v(y) v(xloop.v1) v(xloop.v2)
+* Gear, because trapezoidal ringing on the comparator clock can glitch a decision
+* after the instant at which the fit samples y.
+.option method=gear
+.tran 1n 4.3u
+
+.control
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+run
+let x1 = v(xloop.v1)
+let x2 = v(xloop.v2)
+wrdata notch.txt y x1 x2
+
+* mismatch draws of one device in each block, for the loop fit bench to compare
+let clock_first = @m.xloop.xclock.xinan.msky130_fd_pr__nfet_01v8[delvto]
+let clock_delay_cap = @c.xloop.xclock.xcd2.c1[capacitance]
+let bias_first = @m.xloop.xbias.xrefhi.msky130_fd_pr__nfet_01v8[delvto]
+let bias_last = @m.xloop.xbias.xout2lo.msky130_fd_pr__pfet_01v8_lvt[delvto]
+let opamp1_input = @m.xloop.xop1.xin1.msky130_fd_pr__nfet_01v8[delvto]
+let opamp1_miller = @c.xloop.xop1.xmiller4.c1[capacitance]
+let opamp2_input = @m.xloop.xop2.xin2.msky130_fd_pr__nfet_01v8[delvto]
+let core_first = @m.xloop.xcore.xsin_n.msky130_fd_pr__nfet_01v8_lvt[delvto]
+let core_k1_unit = @c.xloop.xcore.xck1_1.c1[capacitance]
+let core_trim = @c.xloop.xcore.xci1_trim.c1[capacitance]
+let core_k2_unit = @c.xloop.xcore.xck2_14.c1[capacitance]
+let core_last = @c.xloop.xcore.xci2_21.c1[capacitance]
+print clock_first clock_delay_cap bias_first bias_last opamp1_input opamp1_miller > draws.txt
+print opamp2_input core_first core_k1_unit core_trim core_k2_unit core_last >> draws.txt
+.endc
+.end
