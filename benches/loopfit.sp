@@ -16,7 +16,9 @@ cy y 0 55f
 
 .save v(y) v(xloop.v1) v(xloop.v2)
 * Gear, because trapezoidal ringing on the comparator clock can glitch a decision
-* after the instant at which the fit samples y.
+* after the instant at which the fit samples y. At the default reltol the fitted
+* notch of one run moved by up to 0.05% against reltol=1e-4 (tt nominal, 455.114
+* against 455.345 kHz), which agrees with reltol=1e-5 and trapezoidal within 0.002%.
 .option method=gear
 .tran 1n 4.3u
 
