@@ -13,7 +13,7 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
 all: netlists
 
-netlists: build/spice/test_logic.spice build/cosim/test_logic.vvp
+netlists: build/spice/test_logic.spice build/dither/normal.inc build/dither/testmode.inc
 
 build/synth/test_logic.json: rtl/test_logic.sv flow/synth.tcl
 	mkdir -p build/synth
@@ -23,10 +23,15 @@ build/spice/test_logic.spice: build/synth/test_logic.json flow/yosys_spice.py
 	$(PYTHON) flow/yosys_spice.py $< --top test_logic --ports "clk rst_n test dither" \
 		--kit-spice $(KIT_SPICE) --liberty $(LIBERTY) --source rtl/test_logic.sv --out $@
 
-# RTL compiled for d_cosim in the loop benches (benches/test_logic_cosim.inc)
-build/cosim/test_logic.vvp: rtl/test_logic.sv
-	mkdir -p build/cosim
-	iverilog -g2012 -Wall -o $@ $<
+# test_logic's dither for the loop benches, from its RTL under each bench's clk, rst_n and test
+# (benches/ports.inc: first rising clk crossing at 10.5 ns; rst_n rises at 20.5 ns), 1100 clocks
+DITHER = $(PYTHON) benches/dither_pwl.py --period-ns 166.6667 --first-edge-ns 10.5 --release-ns 20.5
+
+build/dither/normal.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py
+	$(DITHER) --test-ns -1 --stop-ns 184000 --out $@
+
+build/dither/testmode.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py
+	$(DITHER) --test-ns 0 --stop-ns 184000 --out $@
 
 # Icarus reset check of the RTL
 reset-test:

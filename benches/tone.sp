@@ -2,23 +2,25 @@ sable-notch tone bench: 455 kHz at -6 dBFS through 1 kohm, 450 clocks, whole cir
 .include spice/sable_notch.spice
 .include benches/ports.inc
 
-* mode and reset
+* test_logic, run from its RTL with this bench's clk, rst_n and test (make netlists)
+.include build/dither/normal.inc
+
+* mode
 vtest test_s 0 0
 rtest test_s test 1k
-vrst rst_s 0 pwl(0 0 20n 0 21n {vdd})
-rrst rst_s rst_n 1k
 
 * -6 dBFS tone, full scale is 0.4 V about vcm
 vsig sig 0 sin(0.9 0.2 455k)
 rin sig vin 1k
 
-xdut vdd 0 vin vcm vrefp vrefn ibias clk test rst_n y sable_notch
+xloop vdd 0 vin vcm vrefp vrefn ibias clk test dither y modulator_loop
+cw_dither dither 0 20f
 cy y 0 50f
 
 * integrators start from rest, as after power-up
-.ic v(xdut.xloop.v1)=0.9 v(xdut.xloop.vg1)=0.9 v(xdut.xloop.v2)=0.9 v(xdut.xloop.vg2)=0.9
+.ic v(xloop.v1)=0.9 v(xloop.vg1)=0.9 v(xloop.v2)=0.9 v(xloop.vg2)=0.9
 
-.save v(y) v(vdd) i(vdd) v(vcm) v(vcm_s) v(vrefp) v(vrefp_s) v(vrefn) v(vrefn_s) v(ibias) v(clk) v(clk_s) v(xdut.xloop.v1) v(xdut.xloop.v2)
+.save v(y) v(vdd) i(vdd) v(vcm) v(vcm_s) v(vrefp) v(vrefp_s) v(vrefn) v(vrefn_s) v(ibias) v(clk) v(clk_s) v(xloop.v1) v(xloop.v2)
 * Trapezoidal integration rings on the comparator clock at this step and flips
 * decisions of up to tens of mV, so the whole-circuit runs use Gear.
 .option method=gear
@@ -32,8 +34,8 @@ let pwr = v(vdd)*(-i(vdd)) + v(vcm)*(v(vcm_s)-v(vcm))/50 + v(vrefp)*(v(vrefp_s)-
 meas tran pavg avg pwr from=8.3333u to=75u
 let power_mw = pavg*1000
 echo "power_mw = $&power_mw"
-let v1 = v(xdut.xloop.v1)
-let v2 = v(xdut.xloop.v2)
+let v1 = v(xloop.v1)
+let v2 = v(xloop.v2)
 wrdata tone.txt y v1 v2
 .endc
 .end
