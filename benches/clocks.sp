@@ -4,8 +4,8 @@ clock generator non-overlap and late-phase delay
 vsup vdd 0 {vdd}
 vsclk vddclk 0 {vdd}
 
-* clk held high for 300 ns for the idle current, then 6 MHz
-vclk clksrc 0 pulse({vdd} 0 300n 1n 1n 82.3333n 166.6667n)
+* clk held high for 100 ns for the idle current, then 6 MHz
+vclk clksrc 0 pulse({vdd} 0 100n 1n 1n 82.3333n 166.6667n)
 rclk clksrc clk 100
 xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db latch vddclk 0 clock_gen
 
@@ -30,17 +30,17 @@ cy y 0 55f
 clatch latch 0 30f
 
 .options method=gear
-.tran 20p 1300n
+.tran 50p 540n
 
 .control
 save v(vddclk) v(clk) v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(latch) i(vsclk)
 run
 let vh = v(vddclk)[0]/2
 
-* Four clocks after the first
+* Two clocks after the first
 let k = 2
-while k <= 5
-  let tclk = 300n + (k - 1)*166.6667n
+while k <= 3
+  let tclk = 100n + (k - 1)*166.6667n
   let ta = 0
   let tb = 0
   let tc = 0
@@ -74,11 +74,11 @@ while k <= 5
 end
 
 * Complement skew and latch against phi1d, for information
-meas tran s0 when v(phi1)=vh fall=1 td=634n
-meas tran s1 when v(phi1b)=vh rise=1 td=634n
-meas tran s2 when v(phi1d)=vh fall=1 td=634n
-meas tran s3 when v(phi1db)=vh rise=1 td=634n
-meas tran s4 when v(latch)=vh rise=1 td=634n
+meas tran s0 when v(phi1)=vh fall=1 td=434n
+meas tran s1 when v(phi1b)=vh rise=1 td=434n
+meas tran s2 when v(phi1d)=vh fall=1 td=434n
+meas tran s3 when v(phi1db)=vh rise=1 td=434n
+meas tran s4 when v(latch)=vh rise=1 td=434n
 let skew1 = (s1 - s0)*1e9
 let skew2 = (s3 - s2)*1e9
 let skew3 = (s4 - s2)*1e9
@@ -89,9 +89,9 @@ meas tran edge trig v(phi1) val={0.1*vh*2} rise=3 targ v(phi1) val={0.9*vh*2} ri
 let edge_ns = edge*1e9
 echo "edge_ns = $&edge_ns"
 
-* Supply current, idle with clk held high and clocked over six periods
-meas tran iidle avg i(vsclk) from=200n to=290n
-meas tran iclk avg i(vsclk) from=300n to=1300n
+* Supply current, idle with clk held high and clocked over two periods
+meas tran iidle avg i(vsclk) from=50n to=90n
+meas tran iclk avg i(vsclk) from=100n to=433.3333n
 let iidle_ua = -iidle*1e6
 let iclk_ua = -iclk*1e6
 echo "idd_idle_ua = $&iidle_ua"

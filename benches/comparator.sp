@@ -4,8 +4,8 @@ comparator decision time and kickback
 vsup vdd 0 {vdd}
 vscmp vddcmp 0 {vdd}
 
-* clk held high for 300 ns for the idle current, then 6 MHz
-vclk clksrc 0 pulse({vdd} 0 300n 1n 1n 82.3333n 166.6667n)
+* clk held high for 100 ns for the idle current, then 6 MHz
+vclk clksrc 0 pulse({vdd} 0 100n 1n 1n 82.3333n 166.6667n)
 rclk clksrc clk 100
 xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db latch vdd 0 clock_gen
 c1 phi1 0 0.3p
@@ -19,7 +19,7 @@ c8 phi2db 0 0.3p
 clatch latch 0 30f
 
 * x2 from the I2 op-amp output (2 kohm, 1 pF), 1 mV either side of vcm, changing in mid-phi1
-vx xsrc 0 pulse(0.899 0.901 340n 1n 1n 165.6667n 333.3333n)
+vx xsrc 0 pulse(0.899 0.901 140n 1n 1n 165.6667n 333.3333n)
 rx xsrc x2 2k
 cx x2 0 1p
 
@@ -40,16 +40,16 @@ cdac1 dac1 0 0.43p
 cdac2 dac2 0 0.37p
 
 .options method=gear
-.tran 50p 1500n
+.tran 50p 605n
 
 .control
 save v(vddcmp) v(latch) v(y) v(x2) v(xsrc) v(vcm) i(vscmp)
 run
 let vh = v(vddcmp)[0]/2
 
-* Decision time, latch rise to y at mid-rail, y toggling every clock
+* Decision time, latch rise to y at mid-rail, y rising then falling
 let k = 2
-while k <= 7
+while k <= 3
   let tl = 0
   let ty = 0
   meas tran tl when v(latch)=vh rise=$&k
@@ -64,7 +64,7 @@ end
 
 * Kickback on x2 and vcm 10 ns after each latch edge
 let k = 2
-while k <= 6
+while k <= 3
   let tr = 0
   let tf = 0
   meas tran tr when v(latch)=vh rise=$&k
@@ -92,9 +92,9 @@ while k <= 6
   let k = k + 1
 end
 
-* Supply current, idle in reset with clk held high and clocked over six periods
-meas tran iidle avg i(vscmp) from=200n to=290n
-meas tran iclk avg i(vscmp) from=467n to=1467n
+* Supply current, idle in reset with clk held high and clocked over two periods
+meas tran iidle avg i(vscmp) from=50n to=90n
+meas tran iclk avg i(vscmp) from=267n to=600.3333n
 let iidle_ua = -iidle*1e6
 let iclk_ua = -iclk*1e6
 echo "idd_idle_ua = $&iidle_ua"

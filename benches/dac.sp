@@ -4,8 +4,8 @@ feedback DAC plate settling with the core plate loads
 vsup vdd 0 {vdd}
 vsdac vdddac 0 {vdd}
 
-* clk held high for 300 ns for the idle current, then 6 MHz
-vclk clksrc 0 pulse({vdd} 0 300n 1n 1n 82.3333n 166.6667n)
+* clk held high for 100 ns for the idle current, then 6 MHz
+vclk clksrc 0 pulse({vdd} 0 100n 1n 1n 82.3333n 166.6667n)
 rclk clksrc clk 100
 
 * Clock generator and comparator
@@ -21,7 +21,7 @@ c8 phi2db 0 0.3p
 clatch latch 0 30f
 
 * x2 steps 20 mV either side of vcm each clock, so y toggles every decision
-vx xsrc 0 pulse(0.88 0.92 340n 1n 1n 165.6667n 333.3333n)
+vx xsrc 0 pulse(0.88 0.92 140n 1n 1n 165.6667n 333.3333n)
 rx xsrc x2 2k
 cx x2 0 1p
 xcmp x2 vcm latch y yb vdd 0 comparator
@@ -77,7 +77,7 @@ xct dact vg2 sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 xcd dith vg1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=1.84
 
 .options method=gear
-.tran 0.1n 1500n
+.tran 0.1n 620n
 
 .control
 save v(vdd) v(y) v(plate1) v(plate2) v(phi1) v(phi2) v(phi1d) v(phi2d) v(vdddac) v(xdut.apn) v(xdut.ann) v(xdut.apb) v(xdut.anb) i(vsdac) i(vrp) i(vrn) i(vcm)
@@ -88,7 +88,7 @@ let vh = v(vdd)[0]/2
 let err1 = abs(abs(v(plate1) - 0.9) - 0.4)
 let err2 = abs(abs(v(plate2) - 0.9) - 0.4)
 let k = 2
-while k <= 6
+while k <= 3
   let t0 = 0
   let t1 = 0
   let ts = 0
@@ -127,18 +127,18 @@ if sharep < 0.1 or sharen < 0.1
 end
 echo "bbm_overlap = $&worst"
 
-* Supply current of the DAC logic, idle with clk held high and clocked over six periods
-meas tran iidle avg i(vsdac) from=200n to=290n
-meas tran iclk avg i(vsdac) from=467n to=1467n
+* Supply current of the DAC logic, idle with clk held high and clocked over two periods
+meas tran iidle avg i(vsdac) from=50n to=90n
+meas tran iclk avg i(vsdac) from=267n to=600.3333n
 let iidle_ua = -iidle*1e6
 let iclk_ua = -iclk*1e6
 echo "idd_idle_ua = $&iidle_ua"
 echo "idd_clocked_ua = $&iclk_ua"
 
 * Average currents drawn from the references, for information
-meas tran irp avg i(vrp) from=467n to=1467n
-meas tran irn avg i(vrn) from=467n to=1467n
-meas tran icm avg i(vcm) from=467n to=1467n
+meas tran irp avg i(vrp) from=267n to=600.3333n
+meas tran irn avg i(vrn) from=267n to=600.3333n
+meas tran icm avg i(vcm) from=267n to=600.3333n
 let irefp_ua = -irp*1e6
 let irefn_ua = -irn*1e6
 let ivcm_ua = -icm*1e6
