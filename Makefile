@@ -9,7 +9,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch run-times clean
+.PHONY: all netlists test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch run-times method-check clean
 
 all: netlists
 
@@ -81,6 +81,30 @@ run-times: netlists
 		signoff sim signoff/modulator.toml $$bench --corner tt --samples 0 -j 1 --out build/run-times/$$bench \
 			| grep -E ' = |row ' | tee -a doc/records/$@.md; \
 		echo "$$bench: $$(( $$(date +%s) - begin )) s alone at tt" | tee -a doc/records/$@.md; \
+	done
+	echo '```' >> doc/records/$@.md
+
+# tone and test mode at tt and ss_cold against the same decks at Gear, 0.5 ns and reltol=1e-4
+# (about an hour a reference run alone); the bench's own method must give the same decisions
+METHOD_RUNS = build/method-check
+method-check: netlists
+	$(RECORD)
+	$(PYTHON) benches/method_check.py decks $(METHOD_RUNS)
+	for corner in tt ss_cold; do \
+		for bench in tone testmode; do \
+			signoff sim $(METHOD_RUNS)/method.toml $${bench}_reference --corner $$corner --samples 0 -j 1 \
+				--out $(METHOD_RUNS)/$${bench}_reference_$$corner > $(METHOD_RUNS)/$${bench}_reference_$$corner.log & \
+			signoff sim signoff/modulator.toml $$bench --corner $$corner --samples 0 -j 1 \
+				--out $(METHOD_RUNS)/$${bench}_$$corner > $(METHOD_RUNS)/$${bench}_$$corner.log & \
+		done; \
+	done; wait
+	for corner in tt ss_cold; do \
+		for bench in tone testmode; do \
+			echo "$$bench at $$corner, bench method against the reference:" | tee -a doc/records/$@.md; \
+			$(PYTHON) benches/method_check.py compare $$bench \
+				$(METHOD_RUNS)/$${bench}_reference_$$corner/spec/$${bench}_reference/$$corner/$$bench.txt \
+				$(METHOD_RUNS)/$${bench}_$$corner/spec/$$bench/$$corner/$$bench.txt | tee -a doc/records/$@.md; \
+		done; \
 	done
 	echo '```' >> doc/records/$@.md
 

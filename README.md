@@ -2,7 +2,7 @@
 
 sable-notch is a second-order switched-capacitor bandpass sigma-delta modulator for a 455 kHz IF of 20 kHz bandwidth on SKY130, clocked at 6 MHz (an oversampling ratio of 150). A lossless-discrete-integrator resonator of two parasitic-insensitive integrators puts the noise-transfer zeros at 455 kHz, a StrongARM comparator quantizes x2 to one bit, and a one-bit capacitive DAC feeds the decision back into both integrators. A test pin turns the loop into a damped relay oscillator at the resonator's centre frequency, so that a tester can read the notch as a count.
 
-Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_m3_1. The test logic is SystemVerilog, synthesised to sky130_fd_sc_hd cells and simulated as that gate-level netlist inside the transistor benches.
+Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_m3_1. The test logic is SystemVerilog, synthesised to sky130_fd_sc_hd cells. The lfsr bench holds that gate-level netlist, on the kit's transistor cells, to the RTL at every corner. The loop benches take the logic's dither from the RTL, run in Icarus with the bench's own clk, rst_n and test ahead of the analog run, because the logic has no input from the loop and a gate-level or co-simulated copy made every loop run about three times slower (doc/design_notes.md, Run cost).
 
 ```
              vrefp vrefn vcm            test
@@ -36,7 +36,7 @@ Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_
 | vrefp, vrefn | reference | 1.3 V, 0.5 V | 50 Ω in the benches, decoupled inside the IP |
 | ibias | input | 10 µA into the IP | 10 MΩ across the source in the benches |
 | clk | input | 6 MHz | 1 ns edges through 100 Ω in the benches |
-| test | input | logic | grounds vin, parks the main DACs, drives the reversed test DAC, closes the damping and enables the dither |
+| test | input | logic, asynchronous | grounds vin, parks the main DACs, drives the reversed test DAC and closes the damping at once; the dither starts from the LFSR seed two clocks later, through a two-flip-flop synchroniser, and the LFSR is held at its seed while test is low |
 | rst_n | input | logic | loads the LFSR seed |
 | y | output | logic | bitstream, valid from the comparator decision to the next one |
 

@@ -58,6 +58,12 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **A seed of one kept the dither low for the first clocks of test mode.** That seed sits just after the sequence's run of fourteen zeros. The seed is now 15'h0421, in a well-mixed stretch.
 
+**The LFSR ran on with test low.** The dither state at test entry then depended on how long the part had been powered, so the same die could read different codes on a retest. The test pin now passes a two-flip-flop synchroniser, and the synchronised level holds the LFSR at its seed while it is low. The all-zero state steps to 000...01, so an upset cannot stop the dither, and the sequence from the seed is unchanged. `test_entry_tb` enters and leaves test at 18 phases of the clock, from the seed and from a forced all-zero register.
+
+**The lfsr bench raised test exactly on a clock edge.** That was harmless while the LFSR ignored test, but with a synchroniser it is a race between the two flip-flops' sampling and the pin. The bench now raises test a quarter clock before an edge, as the Icarus benches do.
+
+**Two `signoff sim` runs of one bench at once collide.** The second is refused or empties the first one's folder. Parallel corners each get their own `--out`.
+
 ## Resonator core
 
 **The first test-mode run oscillated 1.6% low with twice the planned damping.** The phase sources of a private check overlapped phi2d with the next phi1 by about 1 ns, which shorted V2 to I2's virtual ground through the toggled damping plate. With the phases non-overlapping, the relay runs at 455.2 kHz. The clock generator's non-overlap rows (3 to 8 ns at every corner) guard the real circuit against the same fault.
@@ -67,3 +73,9 @@ Each entry is a design failure met while the circuits were built, with its cause
 **The test-mode swing of I1 came out 28.6% at tt, under the 30% floor.** A fit of the state update in test mode gave a damping of 0.060 against the planned 1/21, because the junctions of the two 2/4 µm switches on the toggled plate add about a quarter of a unit. The relay amplitude follows the ratio of the test DAC to the damping, so both integrators came out low (28.6% and 47.3%). The damping switches are now 1/2 µm, the damping capacitor is 0.88 unit so that capacitor and junctions make 1/21 together, and the test DAC is 0.40 unit. The difference equations then give about 40% and 57%, inside the 30 to 70% window with room for the spread.
 
 **With the 0.40-unit test DAC, I2 peaks at 74.6% at tt.** The loop alone with a periodic dither pattern gave 39.9% and 62.3% at tt, but the whole circuit with the LFSR dither peaks at 46.3% and 74.6% at tt, while ss_cold, ss_hot and ff_cold stay between 40.7% and 65.4%. The difference is most likely the dither sequence, since a random sequence now and then lines up with the relay where a periodic one does not. This was not checked further. This is the second recorded attempt at the swing window, and testmode_swing stays in signoff/pending. A third attempt with a 0.35-unit test DAC (side 2.897 µm) gave 38.3% and 61.6% at tt in one whole-circuit run (`signoff sim ... testmode --corner tt`). It has not been run at the other corners yet, so the committed core keeps the 0.40-unit cell that the last full sign-off run measured.
+
+## Run cost
+
+**The gate-level test logic made every loop run three times slower.** The synthesised netlist (41 cells after the synchroniser) raised the cost of a time point from about 12 ms to about 83 ms, although the logic is static in normal mode. The logic has no input from the loop (only clk, rst_n and test, which the bench drives), so its dither is fully set by the bench's stimulus.
+
+**ngspice's d_cosim tripled the time points of the loop.** With the RTL co-simulated through d_cosim and bridges, a 60-clock normal-mode run at tt took 385 points a clock against 121 for the loop alone (trapezoidal, 10 ns). One adc_bridge on clk with its output unused gave the same count (393 against 123 in 20 clocks), and neither the bridge delays nor a clock source without breakpoints changed it. With an event-driven instance present, ngspice restarts its step from about 1 ps after every clock edge and doubles it from there. So the loop benches take the dither from Icarus run ahead of the analog run: `make netlists` simulates rtl/test_logic.sv with the bench's clk, rst_n and test crossings (benches/dither_pwl.py) and writes a PWL source with the cells' clock-to-dither delay and edges from the lfsr bench at tt. Nothing is lost against a co-simulation, because no analog node feeds the logic. The lfsr bench still holds the kit's transistor cells to the RTL's sequence at every corner.
