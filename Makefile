@@ -73,14 +73,14 @@ testmode-mismatch: netlists
 	signoff sim signoff/modulator.toml testmode --corner ss_cold --samples 30 2>&1 | tee -a doc/records/$@.md
 	echo '```' >> doc/records/$@.md
 
-# one tone, one test-mode and one notch run, each alone on one core at tt
+# one tone, one test-mode and one notch run, one after the other on one core at tt; the CPU
+# time counts ngspice and the post, and the load average says how busy the machine was
 run-times: netlists
 	$(RECORD)
 	for bench in tone testmode notch; do \
-		begin=$$(date +%s); \
-		signoff sim signoff/modulator.toml $$bench --corner tt --samples 0 -j 1 --out build/run-times/$$bench \
-			| grep -E ' = |row ' | tee -a doc/records/$@.md; \
-		echo "$$bench: $$(( $$(date +%s) - begin )) s alone at tt" | tee -a doc/records/$@.md; \
+		echo "$$bench, load average $$(cut -d' ' -f1-3 /proc/loadavg) on $$(nproc) cores:" | tee -a doc/records/$@.md; \
+		{ TIMEFORMAT="$$bench: %0R s wall, %0U s CPU"; time signoff sim signoff/modulator.toml $$bench --corner tt \
+			--samples 0 -j 1 --out build/run-times/$$bench | grep -E ' = |row '; } 2>&1 | tee -a doc/records/$@.md; \
 	done
 	echo '```' >> doc/records/$@.md
 
