@@ -24,8 +24,13 @@ def dither_edges(period_ns, first_edge_ns, release_ns, test_ns, stop_ns, work):
     run = subprocess.run(["vvp", "-n", str(compiled), f"+period_ns={period_ns}", f"+first_edge_ns={first_edge_ns}",
                           f"+release_ns={release_ns}", f"+test_ns={test_ns}", f"+stop_ns={stop_ns}"],
                          check=True, capture_output=True, text=True)
+    return parse_run(run.stdout)
+
+
+def parse_run(text):
+    """[(time_ns, level)] from dither_tb's lines; anything else, or a run cut short, fails."""
     edges, finished = [], False
-    for line in run.stdout.splitlines():
+    for line in text.splitlines():
         words = line.split()
         if words[:1] == ["dither"] and len(words) == 3 and words[2] in ("0", "1"):
             edges.append((int(words[1]) / 1e3, int(words[2])))

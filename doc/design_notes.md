@@ -79,3 +79,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 **The gate-level test logic made every loop run three times slower.** The synthesised netlist (41 cells after the synchroniser) raised the cost of a time point from about 12 ms to about 83 ms, although the logic is static in normal mode. The logic has no input from the loop (only clk, rst_n and test, which the bench drives), so its dither is fully set by the bench's stimulus.
 
 **ngspice's d_cosim tripled the time points of the loop.** With the RTL co-simulated through d_cosim and bridges, a 60-clock normal-mode run at tt took 385 points a clock against 121 for the loop alone (trapezoidal, 10 ns). One adc_bridge on clk with its output unused gave the same count (393 against 123 in 20 clocks), and neither the bridge delays nor a clock source without breakpoints changed it. With an event-driven instance present, ngspice restarts its step from about 1 ps after every clock edge and doubles it from there. So the loop benches take the dither from Icarus run ahead of the analog run: `make netlists` simulates rtl/test_logic.sv with the bench's clk, rst_n and test crossings (benches/dither_pwl.py) and writes a PWL source with the cells' clock-to-dither delay and edges from the lfsr bench at tt. Nothing is lost against a co-simulation, because no analog node feeds the logic. The lfsr bench still holds the kit's transistor cells to the RTL's sequence at every corner.
+
+**The comparator offset bench took 105 s a sample, 60 core-minutes for its 34 runs.** It ramped x2 over +-15 mV and back at 0.25 mV a clock, 243 clocks at a 1 ns step, and a clock costs about 0.55 s however large the step may grow, because the clock and latch edges dominate. The bench now finds the threshold on a coarse ramp (2 mV a clock over +-10 mV) and then runs the fine 0.25 mV ramp over a 4 mV window about it, on the same grid, so each decision sees the same input as on the long ramp. A threshold outside either window still prints 1000 mV. It now takes 23 to 33 s a sample, the 30-sample sigma at tt reads 1.855 mV against 1.862 mV before, and 25 of 30 samples agree within 0.0001 mV; the other five moved by one ramp step, which the long ramp also does between runs. The clocks, comparator and DAC benches now stop after the second measured clock. All block benches together still take about 21 core-minutes against the 10 that the run budget gives them, so that budget stays missed.
+
+**The comparator's decision time depends on the step.** At tt alone, a 1 ns maximum step reads 1.531 ns, 0.1 ns reads 1.540 ns, 50 ps (kept) 1.628 ns and 25 ps 1.653 ns, about 5% in all, which is far inside the 5 ns row.
