@@ -1,4 +1,4 @@
-sable-notch loop fit bench: resonator state matrix from 24 idle clocks of the loop
+sable-notch loop fit bench: resonator state matrix from 12 clocks of the loop ringing down from a set start
 .include spice/sable_notch.spice
 .include benches/ports.inc
 
@@ -12,15 +12,19 @@ rin sig vin 1k
 xloop vdd 0 vin vcm vrefp vrefn ibias clk test 0 y modulator_loop
 cy y 0 55f
 
-.ic v(xloop.v1)=0.9 v(xloop.vg1)=0.9 v(xloop.v2)=0.9 v(xloop.vg2)=0.9
+* I1 starts 0.3 V above vcm. From rest the nominal loop falls straight into a
+* six-clock limit cycle, and its few distinct states leave the fit at the mercy of
+* numerical noise. The ring-down passes through new states every clock.
+.ic v(xloop.v1)=1.2 v(xloop.vg1)=0.9 v(xloop.v2)=0.9 v(xloop.vg2)=0.9
 
 .save v(y) v(xloop.v1) v(xloop.v2)
 * Gear, because trapezoidal ringing on the comparator clock can glitch a decision
 * after the instant at which the fit samples y. At the default reltol the fitted
-* notch of one run moved by up to 0.05% against reltol=1e-4 (tt nominal, 455.114
-* against 455.345 kHz), which agrees with reltol=1e-5 and trapezoidal within 0.002%.
-.option method=gear
-.tran 1n 4.3u
+* notch moved by up to 0.05% against reltol=1e-4, mostly through the time step,
+* because reltol=1e-4 with default-sized steps (trtol=70) was as far off. reltol=1e-4
+* doubles the time points, so the run stops after the 12 clocks that the fit uses.
+.option method=gear reltol=1e-4
+.tran 1n 2u
 
 .control
 set numdgt=15
