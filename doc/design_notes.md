@@ -40,7 +40,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The first decision had no defined start.** A `.nodeset` on the latch was lost at ff_cold, and with latch high at time zero the StrongARM outputs sat at 0.78 V. The cell sets `.ic` on its latch and on both StrongARM outputs, and the benches start with clk high and skip the first decision.
 
-**In the whole loop, decisions flipped for inputs of up to 40 mV.** The loop runs showed the comparator resolving against inputs that it resolved correctly alone. Trapezoidal integration at the 1 ns step rang on the comparator clock (1.54 V, 1.90 V, 1.71 V on consecutive points), which briefly released the reset devices during regeneration. With Gear integration the same 60 clocks of test mode gave no wrong decision, so every bench that depends on the decisions runs with `method=gear`. The notch bench fits its coefficients against the decisions that were actually made, so it keeps the faster trapezoidal rule.
+**In the whole loop, decisions flipped for inputs of up to 40 mV.** The loop runs showed the comparator resolving against inputs that it resolved correctly alone. Trapezoidal integration at the 1 ns step rang on the comparator clock (1.54 V, 1.90 V, 1.71 V on consecutive points), which briefly released the reset devices during regeneration. With Gear integration the same 60 clocks of test mode gave no wrong decision, so every bench that depends on the decisions runs with `method=gear`. The loop-fit bench fits its matrix against the decisions that were actually made, but a glitched decision still spoils the fit, so it runs with Gear as well.
 
 ## Feedback DAC
 
@@ -83,3 +83,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 **The comparator offset bench took 105 s a sample, 60 core-minutes for its 34 runs.** It ramped x2 over +-15 mV and back at 0.25 mV a clock, 243 clocks at a 1 ns step, and a clock costs about 0.55 s however large the step may grow, because the clock and latch edges dominate. The bench now finds the threshold on a coarse ramp (2 mV a clock over +-10 mV) and then runs the fine 0.25 mV ramp over a 4 mV window about it, on the same grid, so each decision sees the same input as on the long ramp. A threshold outside either window still prints 1000 mV. It now takes 23 to 33 s a sample, the 30-sample sigma at tt reads 1.855 mV against 1.862 mV before, and 25 of 30 samples agree within 0.0001 mV; the other five moved by one ramp step, which the long ramp also does between runs. The clocks, comparator and DAC benches now stop after the second measured clock. All block benches together still take about 21 core-minutes against the 10 that the run budget gives them, so that budget stays missed.
 
 **The comparator's decision time depends on the step.** At tt alone, a 1 ns maximum step reads 1.531 ns, 0.1 ns reads 1.540 ns, 50 ps (kept) 1.628 ns and 25 ps 1.653 ns, about 5% in all, which is far inside the 5 ns row.
+
+**Notch runs of 24 loop clocks cost 90 to 150 s a sample, 160 to 300 core-minutes for the notch row.** The notch bench now measures the core's coefficients directly (benches/notch.sp, sable_notch/coefficients.py). It holds the phase lines in four settings (phi1, phi2, and each phase's plate switches with the other's virtual-ground switches) and reads, by AC runs at 100 kHz, the charge from every plate net into each virtual ground, couplings included. The op-amps sit in a closed DC loop whose 3-point sweep over +-0.37 V gives the gain averaged over the swing. The finite-gain state matrix of the two integrators then gives the notch. The deck expands clock_gen, bias_tree, both op-amps and the core in the order of modulator_loop, so a mismatch sample draws the same devices as the loop benches, and the loop-fit bench checks twelve of those draws in both decks. A sample now takes 7 to 16 s.
+
+**The full-loop fit carried up to 0.05% of numerical error.** At the default reltol, the fitted notch of tt nominal read 455.114 kHz against 455.345 kHz at reltol=1e-4, which agrees with 1e-5 and with a 0.25 ns step within 0.002%. From rest the nominal loop falls into a six-clock cycle with only six distinct states, so its fits also scattered by +-0.02%. The loop-fit deck now starts I1 0.3 V above vcm, fits 12 clocks of the ring-down at reltol=1e-4, and lands within 0.0085% of its reltol=1e-5 run in 65 to 90 s. The fit and the coefficients still differ by -0.002 to -0.024% (tt and ss_cold, nominal and two samples), inside the 0.05% of notch_method_check. Part of that offset looks like memory over more than one clock: adding the previous decision as a regressor moves the fit by 0.008 to 0.019%, and stiff references move it by 0.005%. Its source is not found.
