@@ -94,7 +94,17 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make sim     # the whole modulator on transistors at typical, prints the tone amplitude
     make test    # the test command that CI calls: builds the netlists and runs pytest
 
-`make sim` takes about half an hour on one core, because the gate-level test logic and Gear integration make the whole circuit slow to simulate, and a full `.ci/run` takes about 70 minutes on 8 cores. `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make sim` runs the tone bench alone at tt (MAKE_SIM_TIME). `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/. It prints every bench's run count, longest and summed run time (start to end, killed runs included), the summed core-minutes, signoff/pending and its own wall time.
+
+Longer runs are make targets whose results are recorded in doc/records, each file naming the command that made it:
+
+| Target | Runs |
+|---|---|
+| `make run-times` | one tone, one test-mode and one notch run at tt, one after the other, with wall and CPU time |
+| `make method-check` | tone and test mode at tt and ss_cold against the same decks at Gear, 0.5 ns and reltol=1e-4 |
+| `make testmode-mismatch` | test mode from rest over 30 mismatch samples at ss_cold |
+| `make miller-sweep`, `make notch-trim` | settling against the Miller capacitor, and the notch with and without the trim cell |
+| `make reset-test`, `make entry-test` | the Icarus reset check and the test-entry bench of the test logic |
 
 ## Tools
 
@@ -106,9 +116,9 @@ The project needs ngspice, Yosys (with read_slang), Icarus Verilog, GNU make, Py
 |---|---|
 | spice/ | one block a file, and the top level sable_notch.spice |
 | benches/ | ngspice decks and the scripts of command benches |
-| sable_notch/ | Python measurement code (tone, test mode, notch) |
-| rtl/ | the test logic |
+| sable_notch/ | Python measurement code (tone, test mode, notch coefficients, loop fit) |
+| rtl/ | the test logic (synchroniser and dither LFSR) |
 | flow/ | synthesis of the test logic and its SPICE netlister |
-| signoff/ | modulator.toml, the locked modulator.limits.toml, pending |
+| signoff/ | modulator.toml, the locked modulator.limits.toml and resonator_core.limits.toml, pending |
 | tests/ | pytest tests, cases/, fixtures/, faults/ |
-| doc/ | design_review.rst, design_notes.md |
+| doc/ | design_review.rst, design_notes.md, records/ |
