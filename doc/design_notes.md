@@ -87,3 +87,5 @@ Each entry is a design failure met while the circuits were built, with its cause
 **Notch runs of 24 loop clocks cost 90 to 150 s a sample, 160 to 300 core-minutes for the notch row.** The notch bench now measures the core's coefficients directly (benches/notch.sp, sable_notch/coefficients.py). It holds the phase lines in four settings (phi1, phi2, and each phase's plate switches with the other's virtual-ground switches) and reads, by AC runs at 100 kHz, the charge from every plate net into each virtual ground, couplings included. The op-amps sit in a closed DC loop whose 3-point sweep over +-0.37 V gives the gain averaged over the swing. The finite-gain state matrix of the two integrators then gives the notch. The deck expands clock_gen, bias_tree, both op-amps and the core in the order of modulator_loop, so a mismatch sample draws the same devices as the loop benches, and the loop-fit bench checks twelve of those draws in both decks. A sample now takes 7 to 16 s.
 
 **The full-loop fit carried up to 0.05% of numerical error.** At the default reltol, the fitted notch of tt nominal read 455.114 kHz against 455.345 kHz at reltol=1e-4, which agrees with 1e-5 and with a 0.25 ns step within 0.002%. From rest the nominal loop falls into a six-clock cycle with only six distinct states, so its fits also scattered by +-0.02%. The loop-fit deck now starts I1 0.3 V above vcm, fits 12 clocks of the ring-down at reltol=1e-4, and lands within 0.0085% of its reltol=1e-5 run in 65 to 90 s. The fit and the coefficients still differ by -0.002 to -0.024% (tt and ss_cold, nominal and two samples), inside the 0.05% of notch_method_check. Part of that offset looks like memory over more than one clock: adding the previous decision as a regressor moves the fit by 0.008 to 0.019%, and stiff references move it by 0.005%. Its source is not found.
+
+**The loop fit and the coefficients part by 0.05 to 0.056% at ff_cold.** With the fit settings above, the two samples of each corner read -0.002 to -0.024% at tt, ss_cold and ss_hot, and 0.049% and 0.056% at ff_cold, so notch_method_check misses there (first attempt). The fit's residual at ff_cold is 0.025 mV against 0.005 to 0.02 mV elsewhere, as the refitted first-landing runs showed, so the loop has an effect at ff_cold beyond a linear state update that the static phase settings of the coefficient deck do not see. Candidates are comparator kickback, charge from the fast switches that depends on the signal, and the memory over more than one clock that the previous-decision regressor picks up. The row stays in signoff/pending until that term is measured.
