@@ -80,7 +80,7 @@ run-times: netlists
 	for bench in tone testmode notch; do \
 		echo "$$bench, load average $$(cut -d' ' -f1-3 /proc/loadavg) on $$(nproc) cores:" | tee -a doc/records/$@.md; \
 		{ TIMEFORMAT="$$bench: %0R s wall, %0U s CPU"; time signoff sim signoff/modulator.toml $$bench --corner tt \
-			--samples 0 -j 1 --out build/run-times/$$bench | grep -E ' = |row '; } 2>&1 | tee -a doc/records/$@.md; \
+			--samples 0 -j 1 --out build/run-times/$$bench | grep -E "=|^row "; } 2>&1 | tee -a doc/records/$@.md; \
 	done
 	echo '```' >> doc/records/$@.md
 
