@@ -74,7 +74,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **With the 0.40-unit test DAC, I2 peaks at 74.6% at tt.** The loop alone with a periodic dither pattern gave 39.9% and 62.3% at tt, but the whole circuit with the LFSR dither peaks at 46.3% and 74.6% at tt, while ss_cold, ss_hot and ff_cold stay between 40.7% and 65.4%. The difference is most likely the dither sequence, since a random sequence now and then lines up with the relay where a periodic one does not. This was not checked further. This is the second recorded attempt at the swing window, and testmode_swing stays in signoff/pending. A third attempt with a 0.35-unit test DAC (side 2.897 µm) gave 38.3% and 61.6% at tt in one whole-circuit run (`signoff sim ... testmode --corner tt`). It has not been run at the other corners yet, so the committed core keeps the 0.40-unit cell that the last full sign-off run measured.
 
-**With the LFSR held at its seed, the 0.40-unit test DAC lands inside the window at tt.** The free-running LFSR entered test mode at whatever state the run had reached, so each run saw a different dither. Replayed from the seed, the 300-clock runs read 39.4% and 61.8% at tt, 40.2% and 63.7% at ss_cold and 39.9% and 63.6% at ss_hot (`signoff sim ... testmode`, each corner alone). The window of the bench is still clocks 200 to 300, and whether the envelope has settled there is not yet shown.
+**With the LFSR held at its seed, the 0.40-unit test DAC lands inside the window at tt.** The free-running LFSR entered test mode at whatever state the run had reached, so each run saw a different dither. Replayed from the seed, the 300-clock runs read 39.4% and 61.8% at tt, 40.2% and 63.7% at ss_cold, 39.9% and 63.6% at ss_hot and 39.5% and 60.6% at ff_cold (`signoff sim signoff/modulator.toml testmode` at each corner). The window of the bench is still clocks 200 to 300, and whether the envelope has settled there is not yet shown.
 
 ## Run cost
 
