@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. A second reading of the plan and the specification
-added cases S1 to S4. Each finding below was worked as a failing case, and the plan
+added cases S1 to S4. After the first landing the changed plan was reviewed again
+(cases C1 to C5), and once more after the run budget was measured (D1 to D5). This
+table keeps the C and D cases that the present circuits and benches cover; C1, C2,
+C4 and D4 wait for the drawn core and the model. Each finding below was worked as a failing case, and the plan
 or the circuit was changed where it held. No limit was eased.
 
 The state column says what stands today: *run* means a bench or test exercises the
@@ -87,10 +90,12 @@ the case stands in ``signoff/pending``.
      - Whole-circuit runs of 450 and 300 clocks, notch runs of 24 clocks, faults
        aimed at short benches.
      - ``.ci/run`` prints its wall time and the time of each bench
-     - run; missed. With the gate-level test logic and Gear integration, the
-       last full run took 68 minutes on 8 cores: up to 53 minutes for a tone
-       run (ff_cold), 36 minutes for a test-mode run and up to 89 s for a notch
-       run (see design_notes.md)
+     - run; missed, pending as run_budget. The loop benches now take the test
+       logic's dither from its RTL run ahead of the analog run, and the notch
+       comes from the core's coefficients in 7 to 16 s a sample. On a shared
+       machine a tone run at tt took 1425 s of CPU and a test-mode run 967 s,
+       over their 15- and 10-minute bounds, and the clean-clone CI took 61
+       minutes with reference runs beside it (see design_notes.md, Run cost)
    * - R8
      - With a 22-unit I1, b and a1 are 4.5% low and the signal transfer drops.
      - minor
@@ -147,3 +152,54 @@ the case stands in ``signoff/pending``.
        1.86 mV), 30 samples at tt; ``make testmode-mismatch`` for the sum with
        switch charge
      - blocks run; the mismatch target is not run yet
+   * - C3
+     - The test pin is asynchronous. Holding the LFSR directly on its level lets
+       a test edge inside the setup window load some bits and shift others, which
+       can leave the register at zero for the whole count.
+     - serious
+     - Two-flip-flop synchroniser on test, whose output alone holds the LFSR at
+       its seed; the all-zero state steps to 000...01.
+     - ``test_entry`` row: entry and exit at 18 phases of the clock, from the
+       held seed and from an all-zero register; ``lfsr_sequence`` holds the
+       transistor cells to the RTL at every corner
+     - run
+   * - C5
+     - The run budget left out the lfsr bench, the fault reruns, the nominal
+       notch runs and the tone bench's model runs.
+     - minor
+     - A budget row for each kind of run, 260 core-minutes in all.
+     - ``.ci/run`` prints every bench's runs, longest and summed time and the
+       summed core-minutes; ``make run-times``
+     - run; see R7 for the misses
+   * - D1
+     - Branch capacitances alone miss couplings onto the virtual ground: 5 fF
+       from the x2 wire to I1's virtual ground moves the notch by +0.076%.
+     - serious
+     - The notch bench reads the charge from every plate net into each virtual
+       ground by AC runs with the phases held as in each phase.
+     - known-answer test (5 fF gives +0.0759%); ``notch_method_check`` row
+     - run; the row misses at ff_cold (0.056% against 0.05%) and stands in
+       ``signoff/pending``
+   * - D2
+     - One dc gain at vcm stands in for the op-amp where the states swing to
+       +-0.37 V, which halves the finite-gain shift at the slow corners.
+     - serious
+     - Gain averaged over +-0.37 V from a closed-loop dc sweep.
+     - ``notch`` bench (prints the averaged gains) and ``notch_method_check`` at
+       ss_cold and ss_hot
+     - run
+   * - D3
+     - A check at nominal cannot vouch for samples, and an open-loop gain read
+       with 0.8 mV of offset rails the op-amp.
+     - serious
+     - The check row runs the loop fit and the coefficients on the same draw, at
+       two samples a corner, and reads gains closed-loop. The loop-fit bench
+       compares twelve mismatch draws of both decks.
+     - ``notch_method_check``, 8 runs
+     - run; pending at ff_cold as above
+   * - D5
+     - The budget did not close with the change's own runs.
+     - serious
+     - Budget of 260 core-minutes with a row for the check runs.
+     - ``.ci/run`` prints the summed core-minutes
+     - run; see R7
