@@ -91,3 +91,5 @@ Each entry is a design failure met while the circuits were built, with its cause
 **The full-loop fit carried up to 0.05% of numerical error.** At the default reltol, the fitted notch of tt nominal read 455.114 kHz against 455.345 kHz at reltol=1e-4, which agrees with 1e-5 and with a 0.25 ns step within 0.002%. From rest the nominal loop falls into a six-clock cycle with only six distinct states, so its fits also scattered by +-0.02%. The loop-fit deck now starts I1 0.3 V above vcm, fits 12 clocks of the ring-down at reltol=1e-4, and lands within 0.0085% of its reltol=1e-5 run in 65 to 90 s. The fit and the coefficients still differ by -0.002 to -0.024% (tt and ss_cold, nominal and two samples), inside the 0.05% of notch_method_check. Part of that offset looks like memory over more than one clock: adding the previous decision as a regressor moves the fit by 0.008 to 0.019%, and stiff references move it by 0.005%. Its source is not found.
 
 **The loop fit and the coefficients part by 0.05 to 0.056% at ff_cold.** With the fit settings above, the two samples of each corner read -0.002 to -0.024% at tt, ss_cold and ss_hot, and 0.049% and 0.056% at ff_cold, so notch_method_check misses there (first attempt). The fit's residual at ff_cold is 0.025 mV against 0.005 to 0.02 mV elsewhere, as the refitted first-landing runs showed, so the loop has an effect at ff_cold beyond a linear state update that the static phase settings of the coefficient deck do not see. Candidates are comparator kickback, charge from the fast switches that depends on the signal, and the memory over more than one clock that the previous-decision regressor picks up. The row stays in signoff/pending until that term is measured.
+
+**The first decision of a loop run fell to numerical noise.** The bench clock starts low, so the comparator decides at once, and with x2 at vcm two simulator settings gave opposite first decisions and wholly different runs (the tone at tt read -6.02 dB with Gear at 10 ns and -5.75 dB with the trapezoidal rule, from different trajectories). x2 now starts 20 mV below vcm, which makes that decision low in every run we compared but one: at tt the Gear 0.5 ns reference still fired high at the first clock edge, about 20 ns in, on the -19 mV input (doc/records/method-check.md). The power-up sequence of the clock generator and the comparator's reset before the first edge is the suspect; it has not been traced.
