@@ -3,13 +3,14 @@ SHELL := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+JOBS ?= 3
 YOSYS ?= yosys
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch run-times method-check clean
+.PHONY: all netlists test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch testmode-long run-times method-check clean
 
 all: netlists
 
@@ -23,14 +24,14 @@ build/spice/test_logic.spice: build/synth/test_logic.json flow/yosys_spice.py
 	$(PYTHON) flow/yosys_spice.py $< --top test_logic --ports "clk rst_n test dither" \
 		--kit-spice $(KIT_SPICE) --liberty $(LIBERTY) --source rtl/test_logic.sv --out $@
 
-# test_logic's dither for the loop benches, from its RTL under each bench's clk, rst_n and test
-# (benches/ports.inc: first rising clk crossing at 10.5 ns; rst_n rises at 20.5 ns), 1100 clocks
-DITHER = $(PYTHON) benches/dither_pwl.py --period-ns 166.6667 --first-edge-ns 10.5 --release-ns 20.5
+# test_logic's dither for the loop benches, from its RTL under the clock of benches/ports.inc,
+# with rst_n released at 20.5 ns and test at the given time, 1100 clocks
+DITHER = $(PYTHON) benches/dither_pwl.py --ports benches/ports.inc --release-ns 20.5
 
-build/dither/normal.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py
+build/dither/normal.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py benches/ports.inc
 	$(DITHER) --test-ns -1 --stop-ns 184000 --out $@
 
-build/dither/testmode.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py
+build/dither/testmode.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py benches/ports.inc
 	$(DITHER) --test-ns 0 --stop-ns 184000 --out $@
 
 # Icarus reset check of the RTL
@@ -70,7 +71,27 @@ notch-trim: netlists
 # toggles makes the post fail, and is listed in the record as a run with no value
 testmode-mismatch: netlists
 	$(RECORD)
-	signoff sim signoff/modulator.toml testmode --corner ss_cold --samples 30 2>&1 | tee -a doc/records/$@.md
+	signoff sim signoff/modulator.toml testmode --corner ss_cold --samples 30 -j $(JOBS) \
+		--out build/testmode-mismatch 2>&1 | tee -a doc/records/$@.md
+	echo '```' >> doc/records/$@.md
+
+# the test-mode bench over 1000 clocks at tt and ss_cold, with the peak of each integrator
+# in every 30-clock block, to show where the relay's envelope settles
+LONG_RUNS = build/testmode-long
+testmode-long: netlists
+	$(RECORD)
+	$(PYTHON) benches/testmode_long.py decks $(LONG_RUNS)
+	for corner in tt ss_cold; do \
+		signoff sim $(LONG_RUNS)/long.toml testmode_long --corner $$corner --samples 0 -j 1 \
+			--out $(LONG_RUNS)/$$corner > $(LONG_RUNS)/$$corner.log & \
+	done; wait
+	for corner in tt ss_cold; do \
+		echo "$$corner:" | tee -a doc/records/$@.md; \
+		$(PYTHON) -m sable_notch.testmode $(LONG_RUNS)/$$corner/spec/testmode_long/$$corner/testmode.txt \
+			--threshold 0.8 --from-s 3.33333e-5 | tee -a doc/records/$@.md; \
+		$(PYTHON) benches/testmode_long.py envelope \
+			$(LONG_RUNS)/$$corner/spec/testmode_long/$$corner/testmode.txt | tee -a doc/records/$@.md; \
+	done
 	echo '```' >> doc/records/$@.md
 
 # one tone, one test-mode and one notch run, one after the other on one core at tt; the CPU

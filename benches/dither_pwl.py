@@ -8,6 +8,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from sable_notch.ports import clock  # noqa: E402
 
 # clk to dither at half vdd and full-swing ramps (10-90% over 0.8) of the synthesised cells
 # into the feedback DAC, from the lfsr bench at tt; ss_cold is 0.4 ns slower and ff_cold 0.15 ns
@@ -56,13 +58,14 @@ def pwl(edges):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--period-ns", type=float, required=True)
-    parser.add_argument("--first-edge-ns", type=float, required=True, help="first rising clk crossing")
+    parser.add_argument("--ports", type=Path, required=True, help="the benches' sources, for the clock")
     parser.add_argument("--release-ns", type=float, required=True, help="rst_n rising crossing")
     parser.add_argument("--test-ns", type=float, required=True, help="test rising crossing, negative for low")
     parser.add_argument("--stop-ns", type=float, required=True)
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
+    period_s, first_edge_s = clock(args.ports)
+    args.period_ns, args.first_edge_ns = round(period_s * 1e9, 6), round(first_edge_s * 1e9, 6)
 
     with tempfile.TemporaryDirectory() as work:
         edges = dither_edges(args.period_ns, args.first_edge_ns, args.release_ns, args.test_ns, args.stop_ns, Path(work))

@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from dither_pwl import DELAY_NS  # noqa: E402
 from sable_notch.waveform import WaveformError, print_figure, read  # noqa: E402
 
 CLOCK_HZ = 6e6
@@ -85,6 +87,10 @@ def main():
     print(f"lfsr_mismatches = {missed}")
     for name, value in timing.items():
         print_figure(name, value)
+
+    # the loop benches replay the dither with delays typed in from this bench at tt
+    print_figure("dither_source_delay_error_ns", max(abs(timing["clk_to_dither_rise_ns"] - DELAY_NS[1]),
+                                                     abs(timing["clk_to_dither_fall_ns"] - DELAY_NS[0])))
 
 
 if __name__ == "__main__":

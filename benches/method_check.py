@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sable_notch.ports import clock  # noqa: E402
 from sable_notch.testmode import swing_pct  # noqa: E402
 from sable_notch.tone import tone_dbfs  # noqa: E402
 from sable_notch.waveform import WaveformError, clock_instants, print_figure, read, to_bits  # noqa: E402
@@ -28,7 +29,7 @@ CLOCK_HZ = 6e6
 TONE_FIRST_S = 8.468333e-6
 TONE_SAMPLES = 400
 SWING_FROM_S = 3.33333e-5
-FIRST_DECISION_S = 10.5e-9 + 0.75 / CLOCK_HZ
+FIRST_DECISION_S = clock(ROOT / "benches" / "ports.inc")[1] + 0.75 / CLOCK_HZ
 
 
 def reference_deck(text):

@@ -86,6 +86,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--clock-hz", type=float, default=CLOCK_HZ)
     parser.add_argument("--threshold", type=float, required=True, help="V, for y")
+    parser.add_argument("--vcm", type=float, default=0.9)
     args = parser.parse_args(argv)
 
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
@@ -106,6 +107,12 @@ def main(argv=None):
     print_figure("fit_notch_khz", fitted.frequency_hz / 1e3)
     print_figure("fit_residual_mv", fit.residual * 1e3)
     print_figure("fit_standard_error_pct", fit.notch_standard_error_pct(args.clock_hz))
+
+    # constant charge per clock (switch charge and op-amp offsets), and I1's referred to x2 through k1
+    drift = fit.drift(args.vcm)
+    print_figure("fit_drift_i1_mv", drift[0] * 1e3)
+    print_figure("fit_drift_i2_mv", drift[1] * 1e3)
+    print_figure("fit_offset_at_x2_mv", drift[0] / fit.matrix[0, 1] * 1e3)
     print_figure("coefficient_notch_khz", measured.frequency_hz / 1e3)
     print_figure("signed_difference_pct", difference)
     print_figure("difference_pct", abs(difference))

@@ -182,6 +182,10 @@ class Fit:
     # covariance of the matrix entries, [i, j, k, l] between M[i, j] and M[k, l]
     covariance: np.ndarray
 
+    def drift(self, vcm):
+        """Change of each state in one clock with both at vcm and the DAC at its midpoint (y = 0)."""
+        return self.offset - (np.eye(2) - self.matrix) @ np.full(2, vcm)
+
     def notch_standard_error_pct(self, clock_hz=CLOCK_HZ):
         """Standard error of the notch, as if the misfit were random, from the entries' covariance."""
         step = 1e-7

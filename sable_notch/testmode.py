@@ -16,6 +16,14 @@ def swing_pct(waveform, column, vcm, swing_v, start_s):
     return 100 * np.max(np.abs(waveform.column(column)[mask] - vcm)) / swing_v
 
 
+def growth_points(waveform, column, vcm, swing_v, start_s):
+    """Peak in the second half of the window less the peak in the first, in points of the design swing."""
+    mask = waveform.since(start_s)
+    time, values = waveform.time[mask], np.abs(waveform.column(column)[mask] - vcm)
+    middle = (time[0] + time[-1]) / 2
+    return 100 * (np.max(values[time >= middle]) - np.max(values[time < middle])) / swing_v
+
+
 def rising_edges(waveform, column, threshold, start_s):
     """Instants where the column crosses the threshold upwards, interpolated, from start_s on."""
     time, values = waveform.time, waveform.column(column)
@@ -47,9 +55,12 @@ def main(argv=None):
 
     waveform = read(args.file)
     swings = [swing_pct(waveform, column, args.vcm, args.swing_v, args.from_s) for column in args.columns]
+    growths = [growth_points(waveform, column, args.vcm, args.swing_v, args.from_s) for column in args.columns]
     frequency = oscillation_hz(waveform, args.column, args.threshold, args.from_s)
     for swing in swings:
         print_figure("swing_pct", swing)
+    for growth in growths:
+        print_figure("growth_points", growth)
     print_figure("osc_khz", frequency / 1e3)
 
 

@@ -64,6 +64,7 @@ def test_fit_recovers_a_known_matrix():
     assert np.allclose(fit.matrix, matrix, atol=1e-9)
     assert np.allclose(fit.feedback, feedback, atol=1e-9)
     assert np.allclose(fit.offset, offset, atol=1e-9)
+    assert np.allclose(fit.drift(0.9), [1e-3, -2e-3], atol=1e-9)
     assert Notch(fit.matrix, CLOCK_HZ).error_pct == pytest.approx(plan_notch(1000).error_pct, abs=1e-6)
 
 

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from sable_notch.testmode import oscillation_hz, swing_pct
+from sable_notch.testmode import growth_points, oscillation_hz, swing_pct
 from sable_notch.waveform import WaveformError, read
 from synthetic import case, write_wrdata
 
@@ -51,6 +51,12 @@ def test_swing_both_orders(tmp_path):
     assert swing_pct(waveform, "v1", VCM, 0.4, FROM_S) == pytest.approx(50.0, rel=1e-6)
 
 
+def test_growth_compares_the_halves_of_the_window(relay):
+    # window 1 to 5 us: v1 peaks at 0.20 V before 3 us and 0.15 V after, v2 at 0.10 V and 0.24 V
+    assert growth_points(relay, "v1", VCM, 0.4, FROM_S) == pytest.approx(-12.5, rel=1e-6)
+    assert growth_points(relay, "v2", VCM, 0.4, FROM_S) == pytest.approx(35.0, rel=1e-6)
+
+
 def test_oscillation_counts_rising_edges(relay):
     # edges at 1.2, 2.2 and 4.2 us after FROM_S: 2 periods in 3 us
     assert oscillation_hz(relay, "y", 0.9, FROM_S) == pytest.approx(2 / 3e-6, rel=1e-6)
@@ -73,8 +79,8 @@ def test_command_line(tmp_path):
     done = run_testmode(relay_file(tmp_path / "relay.txt", V1, V2, RISING, FALLING))
     assert done.returncode == 0, done.stderr
     lines = [line.split(" = ") for line in done.stdout.strip().split("\n")]
-    assert [name for name, _ in lines] == ["swing_pct", "swing_pct", "osc_khz"]
-    assert [float(value) for _, value in lines] == pytest.approx([50.0, 60.0, 2 / 3e-6 / 1e3], rel=1e-6)
+    assert [name for name, _ in lines] == ["swing_pct", "swing_pct", "growth_points", "growth_points", "osc_khz"]
+    assert [float(value) for _, value in lines] == pytest.approx([50.0, 60.0, -12.5, 35.0, 2 / 3e-6 / 1e3], rel=1e-6)
 
 
 def test_command_line_fails_without_oscillation(tmp_path):

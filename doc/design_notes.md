@@ -62,6 +62,8 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The lfsr bench raised test exactly on a clock edge.** That was harmless while the LFSR ignored test, but with a synchroniser it is a race between the two flip-flops' sampling and the pin. The bench now raises test a quarter clock before an edge, as the Icarus benches do.
 
+**The loop benches' clock was typed in twice.** The dither source took the clock period and its first rising crossing from the Makefile (166.6667 ns and 10.5 ns), beside the clock source in benches/ports.inc, and the method check repeated 10.5 ns. A change to ports.inc would have shifted the dither against the clock with no error. Both now read the vclk pulse from ports.inc (sable_notch/ports.py), and a deck whose clock they cannot read fails. The clock-to-dither delays that the dither source replays are typed-in figures of the lfsr bench at tt, so the lfsr bench now prints their difference from its own measurement, held to 0.05 ns by the own row dither_source_delay.
+
 **Two `signoff sim` runs of one bench at once collide.** The second is refused or empties the first one's folder. Parallel corners each get their own `--out`.
 
 ## Resonator core
