@@ -1,4 +1,4 @@
-Integrator settling, I1 and I2 clocked in their own networks
+Integrator settling of the resonator core with both op-amps, 0.4 V steps
 
 * supplies, references and bench sources
 vsupply vdd 0 {vdd}
@@ -6,6 +6,28 @@ vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 50
 iref vdd ibias 10u
 rref vdd ibias 10meg
+
+* Instance order as in modulator_loop, so that a mismatch sample draws the same
+* devices as the loop benches do. The clock generator only takes its draws, on
+* nets of its own. The dither and test plates take vcm.
+xclock 0 idle_phi1 idle_phi1b idle_phi1d idle_phi1db idle_phi2 idle_phi2b idle_phi2d idle_phi2db
++ idle_latch vdd 0 clock_gen
+xbias ibias ib1 ib2 vdd 0 bias_tree
+xop1 vcm vg1 v1 ib1 vdd 0 opamp
+xop2 vcm vg2 v2 ib2 vdd 0 opamp
+xcore vin vcm v1 vg1 v2 vg2 dac1 dac2 vcm vcm test testb
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 resonator_core
+xcomp v2 vcm latch y yb vdd 0 comparator
+
+* wiring between the blocks, as estimated in modulator_loop
+cw_v1 v1 0 50f
+cw_v2 v2 0 50f
+cw_vg1 vg1 0 15f
+cw_vg2 vg2 0 15f
+
+* normal mode
+vtest test 0 0
+vtestb testb 0 {vdd}
 
 * Phases at 6 MHz with 5 ns non-overlap, the delayed ones falling 2 ns late.
 * The run opens in a short phi2, so the k2 branch holds a defined sample
@@ -67,253 +89,159 @@ vphi2db phi2db_src 0 pwl(
 + 598.8333n 0 676.1667n 0 677.1667n {vdd})
 rphi2db phi2db_src phi2db 100
 
-* Plate sources are stepped between phases so that every integrating phase
-* moves its output by 0.4 V about vcm, alternating up and down. vin and x1
-* sit 16 mV and 5 mV high to cancel the switch charge, which otherwise walks
-* each output down by about 7 mV and 3.5 mV a clock.
+* comparator clock, phi1d inverted half a nanosecond late
+vlatch latch_src 0 pwl(
++ 0.0000n {vdd} 15.0000n {vdd} 16.0000n 0 93.3333n 0
++ 94.3333n {vdd} 181.6667n {vdd} 182.6667n 0 260.0000n 0
++ 261.0000n {vdd} 348.3333n {vdd} 349.3333n 0 426.6667n 0
++ 427.6667n {vdd} 515.0000n {vdd} 516.0000n 0 593.3333n 0
++ 594.3333n {vdd})
+rlatch latch_src latch 100
+
+* Plate sources, stepped between phases
+* I2 samples V1 through k2, so it can move 0.4 V only while V1 sits at the
+* edge of the swing. V1 runs 0.9, 0.5, 0.9, 1.3, 0.9 at the ends of phi2, and
+* V2 runs 1.1, 0.7, 0.7, 1.1 at the ends of phi1, holding while V1 is at vcm.
+* The levels are a few mV off the ideal ratios, so that every judged step
+* stays within 2% of 0.4 V at all four corners despite switch charge.
 vvin vin_src 0 pwl(
-+ 0.0000n 1.227444 132.8333n 1.227444 133.8333n 0.605222 299.5000n 0.605222
-+ 300.5000n 1.227444 466.1667n 1.227444 467.1667n 0.605222 632.8333n 0.605222
-+ 633.8333n 1.227444)
++ 0.0000n 0.4435 132.8333n 0.4435 133.8333n 1.3700 299.5000n 1.3700
++ 300.5000n 1.3702 466.1667n 1.3702 467.1667n 0.4438)
 rvin vin_src vin 1k
-vx2 x2_src 0 pwl(
-+ 0.0000n 0.5 216.1667n 0.5 217.1667n 1.3 382.8333n 1.3
-+ 383.8333n 0.5 549.5000n 0.5 550.5000n 1.3)
-rx2 x2_src x2 50
 vdac1 dac1_src 0 pwl(
-+ 0.0000n 0.5 216.1667n 0.5 217.1667n 1.3 382.8333n 1.3
-+ 383.8333n 0.5 549.5000n 0.5 550.5000n 1.3)
++ 0.0000n 1.3 216.1667n 1.3 217.1667n 0.5 549.5000n 0.5
++ 550.5000n 1.3)
 rdac1 dac1_src dac1 50
-vx1 x1_src 0 pwl(
-+ 0.0000n 1.333821 49.5000n 1.333821 50.5000n 0.476679 216.1667n 0.476679
-+ 217.1667n 1.333821 382.8333n 1.333821 383.8333n 0.476679 549.5000n 0.476679
-+ 550.5000n 1.333821)
-rx1 x1_src x1 50
 vdac2 dac2_src 0 pwl(
-+ 0.0000n 0.5 132.8333n 0.5 133.8333n 1.3 299.5000n 1.3
-+ 300.5000n 0.5 466.1667n 0.5 467.1667n 1.3 632.8333n 1.3
-+ 633.8333n 0.5)
++ 0.0000n 0.8937 132.8333n 0.8937 133.8333n 1.3709 299.5000n 1.3709
++ 300.5000n 0.9013 466.1667n 0.9013 467.1667n 0.4316)
 rdac2 dac2_src dac2 50
 
-.subckt tg_large a b en enb vdd vss
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-.ends tg_large
-
-.subckt tg_small a b en enb vdd vss
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.ends tg_small
-
-* unit arrays, c0 top plate toward the virtual ground
-.subckt units6 top bottom
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-.ends units6
-
-.subckt units7 top bottom
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc7 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-.ends units7
-
-.subckt units9 top bottom
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc7 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc8 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc9 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-.ends units9
-
-.subckt units14 top bottom
-xa top bottom units7
-xb top bottom units7
-.ends units14
-
-.subckt units21 top bottom
-xa top bottom units7
-xb top bottom units7
-xc top bottom units7
-.ends units21
-
-* bias
-xbias ibias ib1 ib2 vdd 0 bias_tree
-
-* I1, integrating in phi2
-xamp1 vcm vg1 out1 ib1 vdd 0 opamp
-cwire_vg1 vg1 0 30f
-cwire_out1 out1 0 50f
-xint1 vg1 out1 units21
-
-* input branch b, samples vin in phi1
-xb_vg b_top vg1 phi2 phi2b vdd 0 tg_large
-xb_rst b_top vcm phi1 phi1b vdd 0 tg_large
-xb_cap b_top b_bot units9
-xb_cm b_bot vcm phi2d phi2db vdd 0 tg_large
-xb_in b_bot vin phi1d phi1db vdd 0 tg_large
-
-* DAC branch a1
-xa1_vg a1_top vg1 phi2 phi2b vdd 0 tg_small
-xa1_rst a1_top vcm phi1 phi1b vdd 0 tg_small
-xa1_cap a1_top a1_bot units7
-xa1_ref a1_bot dac1 phi2d phi2db vdd 0 tg_small
-xa1_cm a1_bot vcm phi1d phi1db vdd 0 tg_small
-
-* resonator branch k1, inverting from x2
-xk1_vg k1_top vg1 phi2 phi2b vdd 0 tg_small
-xk1_rst k1_top vcm phi1 phi1b vdd 0 tg_small
-xk1_cap k1_top k1_bot units7
-xk1_x2 k1_bot x2 phi2d phi2db vdd 0 tg_small
-xk1_cm k1_bot vcm phi1d phi1db vdd 0 tg_small
-
-* load on x1: I2's k2 branch, its virtual ground held at vcm
-xk2s_pl k2s_bot out1 phi2d phi2db vdd 0 tg_large
-xk2s_cmp k2s_bot vcm phi1d phi1db vdd 0 tg_large
-xk2s_cap k2s_top k2s_bot units14
-xk2s_cm k2s_top vcm phi2 phi2b vdd 0 tg_large
-xk2s_vg k2s_top vcm phi1 phi1b vdd 0 tg_large
-
-* I2, integrating in phi1
-xamp2 vcm vg2 out2 ib2 vdd 0 opamp
-cwire_vg2 vg2 0 30f
-cwire_out2 out2 0 50f
-ccomp out2 0 20f
-xint2 vg2 out2 units21
-
-* resonator branch k2, samples x1 in phi2
-xk2_vg k2_top vg2 phi1 phi1b vdd 0 tg_large
-xk2_cm k2_top vcm phi2 phi2b vdd 0 tg_large
-xk2_cap k2_top k2_bot units14
-xk2_pl k2_bot vcm phi1d phi1db vdd 0 tg_large
-xk2_x1 k2_bot x1 phi2d phi2db vdd 0 tg_large
-
-* DAC branch a2
-xa2_vg a2_top vg2 phi1 phi1b vdd 0 tg_small
-xa2_rst a2_top vcm phi2 phi2b vdd 0 tg_small
-xa2_cap a2_top a2_bot units6
-xa2_ref a2_bot dac2 phi1d phi1db vdd 0 tg_small
-xa2_cm a2_bot vcm phi2d phi2db vdd 0 tg_small
-
-* load on x2: I1's k1 branch, its virtual ground held at vcm
-xk1s_x2 k1s_bot out2 phi2d phi2db vdd 0 tg_small
-xk1s_cm k1s_bot vcm phi1d phi1db vdd 0 tg_small
-xk1s_cap k1s_top k1s_bot units7
-xk1s_vg k1s_top vcm phi2 phi2b vdd 0 tg_small
-xk1s_rst k1s_top vcm phi1 phi1b vdd 0 tg_small
-
-* Both integrators start 0.2 V below vcm with their virtual grounds at vcm.
-.ic v(out1)=0.7 v(vg1)=0.9 v(out2)=0.7 v(vg2)=0.9
+* I1 starts at vcm and I2 0.2 V above it, with their virtual grounds at vcm.
+.ic v(v1)=0.9 v(vg1)=0.9 v(v2)=1.1 v(vg2)=0.9
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
-.save v(out1) v(out2) v(vg1) v(vg2)
+.save v(v1) v(v2) v(vg1) v(vg2)
 
 .control
 tran 0.05n 676.6667n 0 0.05n
 
 * Each phase is judged against its output where the virtual-ground switch starts
-* to open, because the opening kick is the next phase's business. Slew is
-* the steepest output slope from 3 ns into the phase, after the switch kick.
+* to open, because the opening kick is the next phase's business. The step is
+* taken from where the phase edge starts, since the output already moves within
+* the edge. Slew is the steepest output slope from 3 ns into the phase, after
+* the switch kick.
 let worst1 = 0
 let worst2 = 0
 let slew1 = 1e6
 let slew2 = 1e6
 let failed = 0
 
-meas tran v_start find v(out1) at = 265.0000n
-meas tran v_end find v(out1) at = 340.8333n
+meas tran v_start find v(v1) at = 264.5000n
+meas tran v_end find v(v1) at = 340.8333n
 let step = v_end - v_start
 let band = 0.001*abs(step)
-let distance = abs(v(out1) - v_end)
+let distance = abs(v(v1) - v_end)
 let t_last = -1
 meas tran t_last when distance = $&band cross = last from = 265.0000n to = 340.8333n
 if t_last < 0 | abs(abs(step) - 0.4) > 0.008
   let failed = 1
 end
 let settle = t_last*1e9 - 265.0000
-echo "I1 down: step $&step V, settled after $&settle ns"
+echo "I1 up from 0.5 V: step $&step V, settled after $&settle ns"
 if settle > worst1
   let worst1 = settle
 end
-let rate = abs(deriv(v(out1)))
+let rate = abs(deriv(v(v1)))
 meas tran slew_max max rate from = 268.0000n to = 295.0000n
 let slew = slew_max/1e6
 if slew < slew1
   let slew1 = slew
 end
 
-meas tran v_start find v(out1) at = 431.6667n
-meas tran v_end find v(out1) at = 507.5000n
+meas tran v_start find v(v1) at = 431.1667n
+meas tran v_end find v(v1) at = 507.5000n
 let step = v_end - v_start
 let band = 0.001*abs(step)
-let distance = abs(v(out1) - v_end)
+let distance = abs(v(v1) - v_end)
 let t_last = -1
 meas tran t_last when distance = $&band cross = last from = 431.6667n to = 507.5000n
 if t_last < 0 | abs(abs(step) - 0.4) > 0.008
   let failed = 1
 end
 let settle = t_last*1e9 - 431.6667
-echo "I1 up: step $&step V, settled after $&settle ns"
+echo "I1 up from 0.9 V: step $&step V, settled after $&settle ns"
 if settle > worst1
   let worst1 = settle
 end
-let rate = abs(deriv(v(out1)))
+let rate = abs(deriv(v(v1)))
 meas tran slew_max max rate from = 434.6667n to = 461.6667n
 let slew = slew_max/1e6
 if slew < slew1
   let slew1 = slew
 end
 
-meas tran v_start find v(out2) at = 181.6667n
-meas tran v_end find v(out2) at = 257.5000n
+meas tran v_start find v(v1) at = 597.8333n
+meas tran v_end find v(v1) at = 674.1667n
 let step = v_end - v_start
 let band = 0.001*abs(step)
-let distance = abs(v(out2) - v_end)
+let distance = abs(v(v1) - v_end)
+let t_last = -1
+meas tran t_last when distance = $&band cross = last from = 598.3333n to = 674.1667n
+if t_last < 0 | abs(abs(step) - 0.4) > 0.008
+  let failed = 1
+end
+let settle = t_last*1e9 - 598.3333
+echo "I1 down from 1.3 V: step $&step V, settled after $&settle ns"
+if settle > worst1
+  let worst1 = settle
+end
+let rate = abs(deriv(v(v1)))
+meas tran slew_max max rate from = 601.3333n to = 628.3333n
+let slew = slew_max/1e6
+if slew < slew1
+  let slew1 = slew
+end
+
+meas tran v_start find v(v2) at = 181.1667n
+meas tran v_end find v(v2) at = 257.5000n
+let step = v_end - v_start
+let band = 0.001*abs(step)
+let distance = abs(v(v2) - v_end)
 let t_last = -1
 meas tran t_last when distance = $&band cross = last from = 181.6667n to = 257.5000n
 if t_last < 0 | abs(abs(step) - 0.4) > 0.008
   let failed = 1
 end
 let settle = t_last*1e9 - 181.6667
-echo "I2 down: step $&step V, settled after $&settle ns"
+echo "I2 down from 1.1 V: step $&step V, settled after $&settle ns"
 if settle > worst2
   let worst2 = settle
 end
-let rate = abs(deriv(v(out2)))
+let rate = abs(deriv(v(v2)))
 meas tran slew_max max rate from = 184.6667n to = 211.6667n
 let slew = slew_max/1e6
 if slew < slew2
   let slew2 = slew
 end
 
-meas tran v_start find v(out2) at = 348.3333n
-meas tran v_end find v(out2) at = 424.1667n
+meas tran v_start find v(v2) at = 514.5000n
+meas tran v_end find v(v2) at = 590.8333n
 let step = v_end - v_start
 let band = 0.001*abs(step)
-let distance = abs(v(out2) - v_end)
+let distance = abs(v(v2) - v_end)
 let t_last = -1
-meas tran t_last when distance = $&band cross = last from = 348.3333n to = 424.1667n
+meas tran t_last when distance = $&band cross = last from = 515.0000n to = 590.8333n
 if t_last < 0 | abs(abs(step) - 0.4) > 0.008
   let failed = 1
 end
-let settle = t_last*1e9 - 348.3333
-echo "I2 up: step $&step V, settled after $&settle ns"
+let settle = t_last*1e9 - 515.0000
+echo "I2 up from 0.7 V: step $&step V, settled after $&settle ns"
 if settle > worst2
   let worst2 = settle
 end
-let rate = abs(deriv(v(out2)))
-meas tran slew_max max rate from = 351.3333n to = 378.3333n
+let rate = abs(deriv(v(v2)))
+meas tran slew_max max rate from = 518.0000n to = 545.0000n
 let slew = slew_max/1e6
 if slew < slew2
   let slew2 = slew

@@ -1,4 +1,4 @@
-Loop gain of both op-amps in their integrating-phase networks
+Loop gain of both op-amps in the resonator core, switches set as in each integrating phase
 
 * The integrators have no dc feedback, so a 1e12 H inductor from each output to
 * its virtual ground sets the operating point and is open at every frequency
@@ -16,142 +16,69 @@ rvin vin_src vin 1k
 iref vdd ibias 10u
 rref vdd ibias 10meg
 
-* switches held by dc gates
-von on 0 {vdd}
-voff off 0 0
-
-.subckt tg_large a b en enb vdd vss
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-.ends tg_large
-
-.subckt tg_small a b en enb vdd vss
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.ends tg_small
-
-* unit arrays, c0 top plate toward the virtual ground
-.subckt units6 top bottom
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-.ends units6
-
-.subckt units7 top bottom
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc7 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-.ends units7
-
-.subckt units9 top bottom
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc7 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc8 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc9 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-.ends units9
-
-.subckt units14 top bottom
-xa top bottom units7
-xb top bottom units7
-.ends units14
-
-.subckt units21 top bottom
-xa top bottom units7
-xb top bottom units7
-xc top bottom units7
-.ends units21
-
-* bias
+* Instance order as in modulator_loop, so that a mismatch sample draws the same
+* devices as the loop benches do. The clock generator only takes its draws, on
+* nets of its own. Both DAC plates take vrefp, the dither and test plates vcm.
+xclock 0 idle_phi1 idle_phi1b idle_phi1d idle_phi1db idle_phi2 idle_phi2b idle_phi2d idle_phi2db
++ idle_latch vdd 0 clock_gen
 xbias ibias ib1 ib2 vdd 0 bias_tree
+xop1 vcm inn1 v1 ib1 vdd 0 opamp
+xop2 vcm inn2 v2 ib2 vdd 0 opamp
+xcore vin vcm v1 vg1 v2 vg2 vrefp vrefp vcm vcm test testb
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 resonator_core
+xcomp v2 vcm latch y yb vdd 0 comparator
 
-* I1 in phi2: loop cut between inn1 and vg1
-xamp1 vcm inn1 out1 ib1 vdd 0 opamp
+* wiring between the blocks, as estimated in modulator_loop
+cw_v1 v1 0 50f
+cw_v2 v2 0 50f
+cw_vg1 vg1 0 15f
+cw_vg2 vg2 0 15f
+
+* loop cuts, I1 between inn1 and vg1, I2 between inn2 and vg2
 vprobe1 inn1 vg1 dc 0 ac 0
 iprobe1 0 vg1 dc 0 ac 0
-ldc1 out1 vg1 1e12
-cwire_vg1 vg1 0 30f
-xint1 vg1 out1 units21
-
-* input branch b, plate at vcm
-xb_vg b_top vg1 on off vdd 0 tg_large
-xb_rst b_top vcm off on vdd 0 tg_large
-xb_cap b_top b_bot units9
-xb_pl b_bot vcm on off vdd 0 tg_large
-xb_in b_bot vin off on vdd 0 tg_large
-
-* DAC branch a1, plate at vrefp
-xa1_vg a1_top vg1 on off vdd 0 tg_small
-xa1_rst a1_top vcm off on vdd 0 tg_small
-xa1_cap a1_top a1_bot units7
-xa1_ref a1_bot vrefp on off vdd 0 tg_small
-xa1_cm a1_bot vcm off on vdd 0 tg_small
-
-* resonator branch k1, plate at the held x2, here vcm
-xk1_vg k1_top vg1 on off vdd 0 tg_small
-xk1_rst k1_top vcm off on vdd 0 tg_small
-xk1_cap k1_top k1_bot units7
-xk1_x2 k1_bot vcm on off vdd 0 tg_small
-xk1_cm k1_bot vcm off on vdd 0 tg_small
-
-* load: I2's k2 branch sampling x1, wire
-xk2s_pl k2s_bot out1 on off vdd 0 tg_large
-xk2s_cmp k2s_bot vcm off on vdd 0 tg_large
-xk2s_cap k2s_top k2s_bot units14
-xk2s_cm k2s_top vcm on off vdd 0 tg_large
-xk2s_vg k2s_top vcm off on vdd 0 tg_large
-cwire_out1 out1 0 50f
-
-* I2 in phi1: loop cut between inn2 and vg2
-xamp2 vcm inn2 out2 ib2 vdd 0 opamp
+ldc1 v1 vg1 1e12
 vprobe2 inn2 vg2 dc 0 ac 0
 iprobe2 0 vg2 dc 0 ac 0
-ldc2 out2 vg2 1e12
-cwire_vg2 vg2 0 30f
-xint2 vg2 out2 units21
+ldc2 v2 vg2 1e12
 
-* resonator branch k2, plate at vcm
-xk2_vg k2_top vg2 on off vdd 0 tg_large
-xk2_cm k2_top vcm off on vdd 0 tg_large
-xk2_cap k2_top k2_bot units14
-xk2_pl k2_bot vcm on off vdd 0 tg_large
-xk2_x1 k2_bot vcm off on vdd 0 tg_large
+* normal mode
+vtest test 0 0
+vtestb testb 0 {vdd}
 
-* DAC branch a2, plate at vrefp
-xa2_vg a2_top vg2 on off vdd 0 tg_small
-xa2_rst a2_top vcm off on vdd 0 tg_small
-xa2_cap a2_top a2_bot units6
-xa2_ref a2_bot vrefp on off vdd 0 tg_small
-xa2_cm a2_bot vcm off on vdd 0 tg_small
-
-* load: open k1 plate switch, comparator input, wire
-xk1o_x2 k1o_bot out2 off on vdd 0 tg_small
-xk1o_cm k1o_bot vcm on off vdd 0 tg_small
-ccomp out2 0 20f
-cwire_out2 out2 0 50f
+* phase lines, each pair set by one select source; the comparator samples in phi1
+vsel1 sel1 0 0
+vsel1d sel1d 0 0
+vsel2 sel2 0 1
+vsel2d sel2d 0 1
+bphi1 phi1 0 v = v(sel1)*v(vdd)
+bphi1b phi1b 0 v = (1 - v(sel1))*v(vdd)
+bphi1d phi1d 0 v = v(sel1d)*v(vdd)
+bphi1db phi1db 0 v = (1 - v(sel1d))*v(vdd)
+bphi2 phi2 0 v = v(sel2)*v(vdd)
+bphi2b phi2b 0 v = (1 - v(sel2))*v(vdd)
+bphi2d phi2d 0 v = v(sel2d)*v(vdd)
+bphi2db phi2db 0 v = (1 - v(sel2d))*v(vdd)
+blatch latch 0 v = (1 - v(sel1d))*v(vdd)
 
 .control
+* I1 integrating in phi2, I2 holding: voltage then current injection
 op
-print v(out1) v(out2) v(vg1) v(vg2) v(ib1) v(ib2)
-
-* four runs: voltage then current injection, I1 then I2
+print v(v1) v(v2) v(vg1) v(vg2) v(ib1) v(ib2)
 alter @vprobe1[acmag] = 1
 ac dec 100 10 2g
 alter @vprobe1[acmag] = 0
 alter @iprobe1[acmag] = 1
 ac dec 100 10 2g
 alter @iprobe1[acmag] = 0
+
+* I2 integrating in phi1, I1 holding
+alter vsel2 dc = 0
+alter vsel2d dc = 0
+alter vsel1 dc = 1
+alter vsel1d dc = 1
+op
+print v(v1) v(v2) v(vg1) v(vg2) v(ib1) v(ib2)
 alter @vprobe2[acmag] = 1
 ac dec 100 10 2g
 alter @vprobe2[acmag] = 0
@@ -164,12 +91,12 @@ let tv1 = -ac1.v(vg1)/ac1.v(inn1)
 let fwd1 = -ac2.vprobe1#branch
 let ti1 = (1 - fwd1)/fwd1
 let loop1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
-let gain1 = -ac1.v(out1)/ac1.v(inn1)
+let gain1 = -ac1.v(v1)/ac1.v(inn1)
 let tv2 = -ac3.v(vg2)/ac3.v(inn2)
 let fwd2 = -ac4.vprobe2#branch
 let ti2 = (1 - fwd2)/fwd2
 let loop2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
-let gain2 = -ac3.v(out2)/ac3.v(inn2)
+let gain2 = -ac3.v(v2)/ac3.v(inn2)
 
 let loop1_db = db(loop1)
 let loop1_deg = 180/pi*cph(loop1)
