@@ -18,6 +18,8 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **Steps at ff_cold came out 0.389 V, 3% short of 0.4 V.** Switch charge walks each integrator every clock (I1 by about -6 to -11 mV, I2 by -1 to -6 mV, largest at ff_cold). The settling bench offsets its plate levels to cancel it, so every step stays within 2% of 0.4 V.
 
+**The slew figure read a switch kick, not the op-amp.** Moved onto the resonator core cell, the settling bench reads I1's steepest slope at 28.3 V/µs at ss_cold and 25.7 V/µs at ss_hot, under the own 30 V/µs row. The waveforms show I1 slewing at a steady 25 to 26 V/µs at ss_hot in both directions, on the old deck too. That deck's 35.7 V/µs came exactly 3 ns into the phase, where the output was still recovering from a switch kick that ran against the step. In the real core the k2 plate's kick runs with the step when it starts at the edge of the swing, so the slewing slope itself is the steepest. I2's 63 V/µs is inflated the same way (its 20 to 80% slope is about 27 V/µs at ss_hot). Settling holds at 51.9 and 54.6 ns against 70 ns. More slew needs more tail and sink current, and the op-amp already draws 13 units of 10 µA against its own 150 µA row, so opamp_slew stays in signoff/pending. The measure itself is unchanged.
+
 **Stacked diode cascodes do not fit the supply.** On the PMOS side they need 2 × 1.25 V at ss_cold, more than 1.62 V, so the bias tree uses self-cascodes with lvt PMOS devices.
 
 **One notch run read 444 kHz with a pole radius of 0.991.** That run (tt, without the trim cell) missed a linear state update by 30 mV rms, against 0.05 mV for a clean run, most likely because trapezoidal ringing glitched a decision after the instant at which the fit samples y (the run was not traced further). The fit had no way to notice. The notch command now refuses a fit that misses by more than 1 mV rms, and the notch bench runs with Gear integration. The same run then read 454.4 kHz.
