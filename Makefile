@@ -3,13 +3,14 @@ SHELL := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 YOSYS ?= yosys
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch run-times method-check clean
+.PHONY: all netlists layout array-png test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch run-times method-check clean
 
 all: netlists
 
@@ -32,6 +33,13 @@ build/dither/normal.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_p
 
 build/dither/testmode.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py
 	$(DITHER) --test-ns 0 --stop-ns 184000 --out $@
+
+# resonator core layout, drawn in under a second, so always redrawn; klayout.db comes with $(PYTHON_EXE)
+layout:
+	$(PYTHON_EXE) layout/resonator_core.py --out build/layout/resonator_core.gds
+
+array-png:
+	$(PYTHON_EXE) layout/resonator_core.py --out build/layout/resonator_core.gds --png doc/resonator_core_array.png
 
 # Icarus reset check of the RTL
 reset-test:

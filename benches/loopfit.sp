@@ -35,7 +35,8 @@ let x1 = v(xloop.v1)
 let x2 = v(xloop.v2)
 wrdata notch.txt y x1 x2
 
-* mismatch draws of one device in each block, for the loop fit bench to compare
+* mismatch draws of one device in each block, for the loop fit bench to compare. The core
+* has none, because its extraction renumbers the devices and ngspice can't find them by name.
 let clock_first = @m.xloop.xclock.xinan.msky130_fd_pr__nfet_01v8[delvto]
 let clock_delay_cap = @c.xloop.xclock.xcd2.c1[capacitance]
 let bias_first = @m.xloop.xbias.xrefhi.msky130_fd_pr__nfet_01v8[delvto]
@@ -43,12 +44,7 @@ let bias_last = @m.xloop.xbias.xout2lo.msky130_fd_pr__pfet_01v8_lvt[delvto]
 let opamp1_input = @m.xloop.xop1.xin1.msky130_fd_pr__nfet_01v8[delvto]
 let opamp1_miller = @c.xloop.xop1.xmiller4.c1[capacitance]
 let opamp2_input = @m.xloop.xop2.xin2.msky130_fd_pr__nfet_01v8[delvto]
-let core_first = @m.xloop.xcore.xsin_n.msky130_fd_pr__nfet_01v8_lvt[delvto]
-let core_k1_unit = @c.xloop.xcore.xck1_1.c1[capacitance]
-let core_trim = @c.xloop.xcore.xci1_trim.c1[capacitance]
-let core_k2_unit = @c.xloop.xcore.xck2_14.c1[capacitance]
-let core_last = @c.xloop.xcore.xci2_21.c1[capacitance]
 print clock_first clock_delay_cap bias_first bias_last opamp1_input opamp1_miller > draws.txt
-print opamp2_input core_first core_k1_unit core_trim core_k2_unit core_last >> draws.txt
+print opamp2_input >> draws.txt
 .endc
 .end

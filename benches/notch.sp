@@ -74,7 +74,8 @@ foreach point 0 1 2
   print output1 input1 output2 input2 >> coefficients.txt
 end
 
-* mismatch draws of one device in each block, for the loop fit bench to compare
+* mismatch draws of one device in each block, for the loop fit bench to compare. The core
+* has none, because its extraction renumbers the devices and ngspice can't find them by name.
 let clock_first = @m.xcoef.xclock.xinan.msky130_fd_pr__nfet_01v8[delvto]
 let clock_delay_cap = @c.xcoef.xclock.xcd2.c1[capacitance]
 let bias_first = @m.xcoef.xbias.xrefhi.msky130_fd_pr__nfet_01v8[delvto]
@@ -82,13 +83,8 @@ let bias_last = @m.xcoef.xbias.xout2lo.msky130_fd_pr__pfet_01v8_lvt[delvto]
 let opamp1_input = @m.xcoef.xop1.xin1.msky130_fd_pr__nfet_01v8[delvto]
 let opamp1_miller = @c.xcoef.xop1.xmiller4.c1[capacitance]
 let opamp2_input = @m.xcoef.xop2.xin2.msky130_fd_pr__nfet_01v8[delvto]
-let core_first = @m.xcoef.xcore.xsin_n.msky130_fd_pr__nfet_01v8_lvt[delvto]
-let core_k1_unit = @c.xcoef.xcore.xck1_1.c1[capacitance]
-let core_trim = @c.xcoef.xcore.xci1_trim.c1[capacitance]
-let core_k2_unit = @c.xcoef.xcore.xck2_14.c1[capacitance]
-let core_last = @c.xcoef.xcore.xci2_21.c1[capacitance]
 print clock_first clock_delay_cap bias_first bias_last opamp1_input opamp1_miller > draws.txt
-print opamp2_input core_first core_k1_unit core_trim core_k2_unit core_last >> draws.txt
+print opamp2_input >> draws.txt
 
 * op-amp input charge along its own loop, far below the dominant pole
 alter vctl acmag = 1

@@ -175,12 +175,4 @@ xci2_19 vg2 v2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2_20 vg2 v2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2_21 vg2 v2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* estimated wiring across the planned array, until the drawn core is extracted
-cw_n1 n1 vss 40f
-cw_n2 n2 vss 40f
-cw_vg1 vg1 vss 30f
-cw_vg2 vg2 vss 30f
-cw_k1a k1a vss 20f
-cw_k2a k2a vss 25f
-cw_b1a b1a vss 20f
 .ends resonator_core
