@@ -45,16 +45,24 @@ TRACK_PITCH = 0.8
 BOTTOM_TRACKS = ["vcm", "v1", "b1a", "a1a", "k1a", "v2", "k2a", "a2a"]
 TOP_TRACKS = ["vcm", "vg1", "n1", "vg2", "n2", "vcm"]
 
-# horizontal met3 bus between the array and the switches, from the array down
-BUS = ["vcm", "vg1", "n1", "vg2", "n2", "vcm", "dmp", "v1", "b1a", "a1a", "k1a", "d1a", "v2", "k2a", "a2a",
-       "t2a", "vin", "vsel", "dac1", "dac2", "dact", "dith", "dmpg", "test", "testb",
-       "phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db"]
+# Top plates leave the array upwards and bottom plates downwards, so no track of a top plate crosses one
+# of a bottom plate. The top-plate nets come down at the sides to the switches at the ends of the row.
+TOP_BUS = ["vcm", "vg1", "n1", "vg2", "n2"]
+
+# horizontal met3 bus between the array and the switches, from the array down; v1 and v2 first, so that
+# their lines from the array cross nothing
+BUS = ["v1", "v2", "dmp", "b1a", "a1a", "k1a", "d1a", "k2a", "a2a", "t2a", "vin", "vsel", "dac1", "dac2",
+       "dact", "dith", "dmpg", "test", "testb", "phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b",
+       "phi2d", "phi2db", "vcm"]
 
 PORTS = ["vin", "vcm", "v1", "vg1", "v2", "vg2", "dac1", "dac2", "dact", "dith", "test", "testb",
          "phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db", "vdd", "vss"]
 
-# transmission gates: name, the two switched nets, nfet gate, pfet gate, nfet and pfet widths
+# transmission gates: name, the two switched nets, nfet gate, pfet gate, nfet and pfet widths; the
+# shared-plate switches sit at the row's ends, under the lines that bring their top-plate nets down
 SWITCHES = [
+    ("s1nc", "vcm", "n1", "phi1", "phi1b", 12, 24),
+    ("s1ng", "vg1", "n1", "phi2", "phi2b", 12, 24),
     ("sin", "vin", "vsel", "testb", "test", 6, 12),
     ("stn", "vcm", "vsel", "test", "testb", 6, 12),
     ("s1ba", "vsel", "b1a", "phi1d", "phi1db", 6, 12),
@@ -65,19 +73,17 @@ SWITCHES = [
     ("s1kv", "v2", "k1a", "phi2d", "phi2db", 6, 12),
     ("s1da", "vcm", "d1a", "phi1d", "phi1db", 1, 2),
     ("s1dr", "dith", "d1a", "phi2d", "phi2db", 1, 2),
-    ("s1nc", "vcm", "n1", "phi1", "phi1b", 12, 24),
-    ("s1ng", "vg1", "n1", "phi2", "phi2b", 12, 24),
     ("s2kv", "v1", "k2a", "phi2d", "phi2db", 6, 12),
     ("s2kc", "vcm", "k2a", "phi1d", "phi1db", 6, 12),
     ("s2ac", "vcm", "a2a", "phi2d", "phi2db", 6, 12),
     ("s2ar", "dac2", "a2a", "phi1d", "phi1db", 6, 12),
     ("s2tc", "vcm", "t2a", "phi2d", "phi2db", 1, 2),
     ("s2tr", "dact", "t2a", "phi1d", "phi1db", 1, 2),
-    ("s2nc", "vcm", "n2", "phi2", "phi2b", 12, 24),
-    ("s2ng", "vg2", "n2", "phi1", "phi1b", 12, 24),
     ("s2dv", "v2", "dmp", "phi2d", "phi2db", 1, 2),
     ("s2dg", "dmpg", "dmp", "phi1", "phi1b", 1, 2),
-    ("s2dt", "vg2", "dmpg", "test", "testb", 2, 4),
+    ("s2dt", "dmpg", "vg2", "test", "testb", 2, 4),
+    ("s2ng", "vg2", "n2", "phi1", "phi1b", 12, 24),
+    ("s2nc", "vcm", "n2", "phi2", "phi2b", 12, 24),
 ]
 
 GATE_LENGTH = 0.35
@@ -178,13 +184,17 @@ def check_centroids(placed):
 
 # MIM columns
 
+def spread(lower, size, pitch=0.8, margin=0.24):
+    count = int((size - 2 * margin) / pitch + 1e-9) + 1
+    start = lower + (size - pitch * (count - 1)) / 2
+    return [start + pitch * k for k in range(count)]
+
+
 class Column:
     """One column of cells: met2 bottom-plate tracks under a met3 tab, the capacitors, met4 top-plate tracks."""
 
     def __init__(self, x, bottom, top):
         self.x = x
-        self.bottom = bottom
-        self.top = top
         self.capm_x = x + len(bottom) * TRACK_PITCH + 0.4
         self.bottom_tracks = [(net, x + 0.4 + TRACK_PITCH * k) for k, net in enumerate(bottom)]
         self.top_tracks = [(net, self.capm_x + 7.4 + TRACK_PITCH * k) for k, net in enumerate(top)]
@@ -202,15 +212,8 @@ class Column:
         drawing.box("met4", left, low, left + width, low + height)
 
         # via3 grid on the top plate, 0.8 um pitch, at least 0.24 um from the capm edge
-        for lower, size, axis in ((left, width, "x"), (low, height, "y")):
-            count = int((size - 0.48) / 0.8 + 1e-9) + 1
-            start = lower + (size - 0.8 * (count - 1)) / 2
-            if axis == "x":
-                xs = [start + 0.8 * k for k in range(count)]
-            else:
-                ys = [start + 0.8 * k for k in range(count)]
-        for via_x in xs:
-            for via_y in ys:
+        for via_x in spread(left, width):
+            for via_y in spread(low, height):
                 drawing.square("via3", via_x, via_y, 0.1)
 
         # top plate out to its track: met4, then met3 under the other tracks
@@ -224,40 +227,36 @@ class Column:
         drawing.via2(self.bottom_x[bottom_net], middle)
 
     def tracks(self, drawing, low, high):
-        """Bottom-plate met2 tracks from the cells down to a met3 pad and met4; top-plate met4 tracks."""
+        """Bottom-plate met2 tracks from the cells down to a met3 pad, where they continue on met4."""
         for net, x in self.bottom_tracks:
             drawing.box("met2", x - 0.16, low - 0.185, x + 0.16, high + 0.3)
             drawing.box("met3", x - 0.2, low - 0.65, x + 0.2, low + 0.2)
             drawing.square("via2", x, low, 0.1)
             drawing.square("met2", x, low, 0.185)
             drawing.square("via3", x, low - 0.45, 0.1)
-        for net, x in self.top_tracks:
-            drawing.box("met4", x - 0.2, low, x + 0.2, high + 0.3)
-
-    def downward(self, low):
-        """Where each track continues on met4 below the array: (net, x, upper end)."""
-        ends = [(net, x, low - 0.25) for net, x in self.bottom_tracks]
-        ends += [(net, x, low + 0.2) for net, x in self.top_tracks]
-        return ends
+        return [(net, x, low - 0.25) for net, x in self.bottom_tracks]
 
 
 # transistors
 
-def transistor(drawing, kind, x0, y0, width, fingers, gate_side):
-    """Fingers along x, sources up to a met1 strap above, drains down to one below, gate pad at one end.
+def transistor(drawing, x0, y0, width, fingers, gate_side):
+    """Fingers along x, sources up to a met1 strap above, drains down to one below, gate pad at one end;
+    implants, lvtn and wells come with the row.
 
-    Returns the x span, the source and drain strap heights and the gate pad centre."""
+    Returns the x span, the source and drain strap heights, the gate pad centre and the contact columns."""
     finger = width / fingers
     length = fingers * GATE_LENGTH + (fingers + 1) * CONTACT_COLUMN
     drawing.box("diff", x0, y0, x0 + length, y0 + finger)
 
     source_y = y0 + finger + 0.48
     drain_y = y0 - 1.0
+    columns = []
     contacts = int((finger - 0.12 + 0.17) / 0.34 + 1e-9)
     span = (2 * contacts - 1) * 0.17
     first = snap(y0 + (finger - span) / 2)
     for column in range(fingers + 1):
         x = x0 + column * (CONTACT_COLUMN + GATE_LENGTH) + CONTACT_COLUMN / 2
+        columns.append(x)
         for k in range(contacts):
             drawing.box("licon", x - 0.085, first + 0.34 * k, x + 0.085, first + 0.34 * k + 0.17)
         if column % 2 == 0:
@@ -280,7 +279,7 @@ def transistor(drawing, kind, x0, y0, width, fingers, gate_side):
     drawing.square("li", gate_x, gate_y, 0.165)
     drawing.square("mcon", gate_x, gate_y, 0.085)
     drawing.square("met1", gate_x, gate_y, 0.2)
-    return length, source_y, drain_y, gate_x, gate_y
+    return length, source_y, drain_y, gate_x, gate_y, columns
 
 
 def finger_count(width):
@@ -301,14 +300,14 @@ class SwitchRow:
         self.verticals = []  # (net, x, lower y)
 
     def place(self, switch):
-        name, net_a, net_b, gate_n, gate_p, width_n, width_p = switch
+        _, net_a, net_b, gate_n, gate_p, width_n, width_p = switch
         drawing = self.drawing
         x = self.x
         fingers_p, fingers_n = finger_count(width_p), finger_count(width_n)
-        length_p, source_p, drain_p, gate_px, gate_py = transistor(
-            drawing, "p", x + 1.0, self.pfet_y, width_p, fingers_p, "left")
-        length_n, source_n, drain_n, gate_nx, gate_ny = transistor(
-            drawing, "n", x + 1.0, self.nfet_y, width_n, fingers_n, "right")
+        length_p, source_p, drain_p, gate_px, gate_py, columns_p = transistor(
+            drawing, x + 1.0, self.pfet_y, width_p, fingers_p, "left")
+        length_n, source_n, drain_n, gate_nx, gate_ny, columns_n = transistor(
+            drawing, x + 1.0, self.nfet_y, width_n, fingers_n, "right")
 
         # sources take net_a, drains net_b, in both devices
         candidates = []
@@ -317,11 +316,14 @@ class SwitchRow:
             if abs(spot - gate_nx) >= self.PITCH - 1e-9:
                 candidates.append(spot)
             spot += self.PITCH
-        source_px, drain_px, source_nx, drain_nx = candidates
+        # both of net_a's lines on the left and net_b's on the right, so that a local track reaching
+        # net_b from the right crosses none of net_a's
+        source_px, source_nx, drain_px, drain_nx = candidates
         right = max(x + 1.0 + length_p, gate_nx + 0.2, candidates[-1] + 0.2) + 0.5
 
-        for strap_y in (source_p, drain_p, source_n, drain_n):
-            drawing.box("met1", x + 0.3, strap_y - 0.2, right - 0.3, strap_y + 0.2)
+        for strap_y, ends in ((source_p, columns_p[0::2] + [source_px]), (drain_p, columns_p[1::2] + [drain_px]),
+                              (source_n, columns_n[0::2] + [source_nx]), (drain_n, columns_n[1::2] + [drain_nx])):
+            drawing.box("met1", min(ends) - 0.2, strap_y - 0.2, max(ends) + 0.2, strap_y + 0.2)
         for net, via_x, via_y in ((gate_p, gate_px, gate_py), (gate_n, gate_nx, gate_ny),
                                   (net_a, source_px, source_p), (net_b, drain_px, drain_p),
                                   (net_a, source_nx, source_n), (net_b, drain_nx, drain_n)):
@@ -370,10 +372,10 @@ def draw(counts=COUNTS):
         switches.place(switch)
     switches.wells(0.5)
 
-    bus_low = switches.pfet_y + FINGER_WIDTH + 3.0
+    bus_low = switches.pfet_y + FINGER_WIDTH + 3.0 + 3 * TRACK_PITCH
     track_y = {}
     for k, net in enumerate(reversed(BUS)):
-        track_y.setdefault(net, []).append(bus_low + TRACK_PITCH * k)
+        track_y[net] = bus_low + TRACK_PITCH * k
     bus_high = bus_low + TRACK_PITCH * (len(BUS) - 1)
     array_low = bus_high + 3.4
 
@@ -391,49 +393,101 @@ def draw(counts=COUNTS):
             column = Column(x, [what[2]], [what[1]])
         columns.append((kind, what, column))
         x += column.width
+    array_right = x
 
-    ring_rows = range(-half_y - 1, half_y + 2)
     def row_low(row):
         return array_low + (row + half_y + 1) * ROW_PITCH
 
+    # top-plate bus above the array, from the array up
+    top_bus_low = row_low(half_y + 1) + UNIT + 1.9
+    top_y = {net: top_bus_low + TRACK_PITCH * k for k, net in enumerate(TOP_BUS)}
+
     downward = []
+    upward = []
     for kind, what, column in columns:
         if kind == "array":
-            for row in ring_rows:
+            rows = range(-half_y - 1, half_y + 2)
+            for row in rows:
                 name = placed.get((what, row), "dummy")
                 top, bottom = PLATES[name]
                 column.cell(drawing, row_low(row), top, bottom)
-            column.tracks(drawing, array_low - 1.85, row_low(half_y + 1) + UNIT / 2)
         else:
+            rows = [0]
             _, top, bottom, width, height = what
             column.cell(drawing, row_low(0), top, bottom, width, height)
-            column.tracks(drawing, array_low - 1.85, row_low(0) + UNIT / 2)
-        downward += column.downward(array_low - 1.85)
+        lowest, highest = row_low(rows[0]) + UNIT / 2, row_low(rows[-1]) + UNIT / 2
+
+        # met4 lines at vcm between the rows keep a top plate's fringe off the next row's bottom plate
+        if kind == "array":
+            shield_x = column.top_x["vcm"]
+            for row in rows[:-1]:
+                gap = row_low(row) + UNIT + (ROW_PITCH - UNIT) / 2
+                drawing.box("met4", column.capm_x - 0.3, gap - 0.25, shield_x + 0.2, gap + 0.25)
+        downward += column.tracks(drawing, array_low - 1.85, highest)
+        for net, track_x in column.top_tracks:
+            if net in top_y:
+                upward.append((net, track_x, lowest - 0.3))
+            else:
+                drawing.box("met4", track_x - 0.2, array_low - 1.85, track_x + 0.2, highest + 0.3)
+                downward.append((net, track_x, array_low - 1.65))
+
+    # side lines from the top-plate bus down to the switches' own tracks, vcm innermost
+    switch_right = switches.x
+    right = max(array_right, switch_right) + 0.5
+    side_x = {}
+    for k, net in enumerate(("vcm", "vg1", "n1")):
+        side_x[("left", net)] = -1.0 - TRACK_PITCH * k
+    for k, net in enumerate(("vcm", "vg2", "n2")):
+        side_x[("right", net)] = right + 1.0 + TRACK_PITCH * k
+
+    for net, track_x, lower in upward:
+        drawing.box("met4", track_x - 0.2, lower, track_x + 0.2, top_y[net] + 0.2)
+        drawing.square("via3", track_x, top_y[net], 0.1)
+    for net, y in top_y.items():
+        left_end = side_x.get(("left", net), 0.5) - 0.2
+        right_end = side_x.get(("right", net), array_right - 0.5) + 0.2
+        drawing.box("met3", left_end, y - 0.2, right_end, y + 0.2)
+
+    # local tracks of the top-plate nets under the bus, reached by the side lines and the end switches
+    local_y = {"vg1": bus_low - 2 * TRACK_PITCH, "n1": bus_low - 3 * TRACK_PITCH,
+               "vg2": bus_low - 2 * TRACK_PITCH, "n2": bus_low - 3 * TRACK_PITCH}
+    for (side, net), line_x in side_x.items():
+        low = track_y["vcm"] if net == "vcm" else local_y[net]
+        drawing.box("met4", line_x - 0.2, low - 0.2, line_x + 0.2, top_y[net] + 0.2)
+        drawing.via3(line_x, top_y[net])
+        drawing.via3(line_x, low)
 
     # array and switch connections onto the bus
     for net, via_x, upper in downward:
-        y = max(track_y[net])
+        y = track_y[net]
         drawing.box("met4", via_x - 0.2, y - 0.2, via_x + 0.2, upper)
         drawing.square("via3", via_x, y, 0.1)
+    local_span = {}
     for net, via_x, lower in switches.verticals:
-        y = min(track_y[net])
+        y = local_y.get(net, track_y.get(net))
         drawing.box("met2", via_x - 0.16, lower - 0.16, via_x + 0.16, y + 0.185)
         drawing.square("via2", via_x, y, 0.1)
+        if net in local_y:
+            local_span.setdefault(net, []).append(via_x)
 
-    bus_right = max(x, switches.x) + 1.0
-    for net, heights in track_y.items():
-        for y in heights:
-            drawing.box("met3", 0.0, y - 0.2, bus_right, y + 0.2)
-    vcm = sorted(track_y["vcm"])
-    drawing.box("met2", 0.5 - 0.16, vcm[0] - 0.185, 0.5 + 0.16, vcm[-1] + 0.185)
-    for y in vcm:
-        drawing.square("via2", 0.5, y, 0.1)
+    for net, y in track_y.items():
+        left_end = side_x[("left", "vcm")] - 0.2 if net == "vcm" else 0.0
+        right_end = side_x[("right", "vcm")] + 0.2 if net == "vcm" else right
+        drawing.box("met3", left_end, y - 0.2, right_end, y + 0.2)
+    for net, y in local_y.items():
+        side = "left" if net in ("vg1", "n1") else "right"
+        ends = local_span[net] + [side_x[(side, net)]]
+        drawing.box("met3", min(ends) - 0.2, y - 0.2, max(ends) + 0.2, y + 0.2)
 
     for net in PORTS:
-        if net in track_y:
-            y = min(track_y[net])
-            drawing.text("met3_label", net, 1.5, y)
-            drawing.box("met3_pin", 1.0, y - 0.2, 2.0, y + 0.2)
+        if net in local_y:
+            y, label_x = local_y[net], side_x[("left" if net == "vg1" else "right", net)]
+        elif net in track_y:
+            y, label_x = track_y[net], 1.5
+        else:
+            continue
+        drawing.text("met3_label", net, label_x, y)
+        drawing.box("met3_pin", label_x - 0.2, y - 0.2, label_x + 0.2, y + 0.2)
 
     return drawing, placed
 
