@@ -41,13 +41,15 @@ UNIT = 5.0
 ROW_PITCH = 6.5
 TRACK_PITCH = 0.8
 # vcm tracks at both sides of the top-plate tracks, and first under the tab, shield the top plates
-# from the bottom-plate tracks of the next column
+# from the bottom-plate tracks of the next column. An empty track (None) keeps each integrator's
+# virtual ground and shared plate, one node while it integrates, away from the other tracks, because
+# every femtofarad there loads the op-amp.
 BOTTOM_TRACKS = ["vcm", "v1", "b1a", "a1a", "k1a", "v2", "k2a", "a2a"]
-TOP_TRACKS = ["vcm", "vg1", "n1", "vg2", "n2", "vcm"]
+TOP_TRACKS = ["vcm", None, "vg1", "n1", None, "vg2", "n2", None, "vcm"]
 
 # Top plates leave the array upwards and bottom plates downwards, so no track of a top plate crosses one
 # of a bottom plate. The top-plate nets come down at the sides to the switches at the ends of the row.
-TOP_BUS = ["vcm", "vg1", "n1", "vg2", "n2"]
+TOP_BUS = ["vcm", None, "vg1", "n1", None, "vg2", "n2"]
 
 # horizontal met3 bus between the array and the switches, from the array down; v1 and v2 first, so that
 # their lines from the array cross nothing
@@ -197,7 +199,7 @@ class Column:
         self.x = x
         self.capm_x = x + len(bottom) * TRACK_PITCH + 0.4
         self.bottom_tracks = [(net, x + 0.4 + TRACK_PITCH * k) for k, net in enumerate(bottom)]
-        self.top_tracks = [(net, self.capm_x + 7.4 + TRACK_PITCH * k) for k, net in enumerate(top)]
+        self.top_tracks = [(net, self.capm_x + 7.4 + TRACK_PITCH * k) for k, net in enumerate(top) if net]
         self.bottom_x = {net: spot for net, spot in reversed(self.bottom_tracks)}
         self.top_x = {net: spot for net, spot in reversed(self.top_tracks)}
         self.width = self.capm_x - x + 7.6 + TRACK_PITCH * (len(top) - 1) + 0.6
@@ -372,7 +374,7 @@ def draw(counts=COUNTS):
         switches.place(switch)
     switches.wells(0.5)
 
-    bus_low = switches.pfet_y + FINGER_WIDTH + 3.0 + 3 * TRACK_PITCH
+    bus_low = switches.pfet_y + FINGER_WIDTH + 3.0 + 4 * TRACK_PITCH
     track_y = {}
     for k, net in enumerate(reversed(BUS)):
         track_y[net] = bus_low + TRACK_PITCH * k
@@ -400,7 +402,7 @@ def draw(counts=COUNTS):
 
     # top-plate bus above the array, from the array up
     top_bus_low = row_low(half_y + 1) + UNIT + 1.9
-    top_y = {net: top_bus_low + TRACK_PITCH * k for k, net in enumerate(TOP_BUS)}
+    top_y = {net: top_bus_low + TRACK_PITCH * k for k, net in enumerate(TOP_BUS) if net}
 
     downward = []
     upward = []
@@ -435,9 +437,9 @@ def draw(counts=COUNTS):
     switch_right = switches.x
     right = max(array_right, switch_right) + 0.5
     side_x = {}
-    for k, net in enumerate(("vcm", "vg1", "n1")):
+    for k, net in ((0, "vcm"), (2, "vg1"), (3, "n1")):
         side_x[("left", net)] = -1.0 - TRACK_PITCH * k
-    for k, net in enumerate(("vcm", "vg2", "n2")):
+    for k, net in ((0, "vcm"), (2, "vg2"), (3, "n2")):
         side_x[("right", net)] = right + 1.0 + TRACK_PITCH * k
 
     for net, track_x, lower in upward:
@@ -449,8 +451,8 @@ def draw(counts=COUNTS):
         drawing.box("met3", left_end, y - 0.2, right_end, y + 0.2)
 
     # local tracks of the top-plate nets under the bus, reached by the side lines and the end switches
-    local_y = {"vg1": bus_low - 2 * TRACK_PITCH, "n1": bus_low - 3 * TRACK_PITCH,
-               "vg2": bus_low - 2 * TRACK_PITCH, "n2": bus_low - 3 * TRACK_PITCH}
+    local_y = {"vg1": bus_low - 3 * TRACK_PITCH, "n1": bus_low - 4 * TRACK_PITCH,
+               "vg2": bus_low - 3 * TRACK_PITCH, "n2": bus_low - 4 * TRACK_PITCH}
     for (side, net), line_x in side_x.items():
         low = track_y["vcm"] if net == "vcm" else local_y[net]
         drawing.box("met4", line_x - 0.2, low - 0.2, line_x + 0.2, top_y[net] + 0.2)
