@@ -34,7 +34,7 @@ build/dither/normal.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_p
 build/dither/testmode.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py
 	$(DITHER) --test-ns 0 --stop-ns 184000 --out $@
 
-# resonator core layout, drawn in under a second, so always redrawn; klayout.db comes with $(PYTHON_EXE)
+# resonator core layout, redrawn on every call (under a second); $(PYTHON_EXE) has klayout.db
 layout:
 	$(PYTHON_EXE) layout/resonator_core.py --out build/layout/resonator_core.gds
 
