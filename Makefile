@@ -9,7 +9,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch run-times method-check clean
+.PHONY: all netlists test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch run-times method-check crossed-corners clean
 
 all: netlists
 
@@ -107,6 +107,15 @@ method-check: netlists
 		done; \
 	done
 	echo '```' >> doc/records/$@.md
+
+# the block benches at four corners that cross the locked ones, two runs at a time; the record
+# is written before the exit, which fails on any miss or run without a value
+CROSSED_RUNS = build/crossed
+crossed-corners: netlists
+	$(PYTHON) benches/crossed_corners.py config $(CROSSED_RUNS)
+	$(PYTHON) benches/crossed_corners.py run $(CROSSED_RUNS) || true
+	mkdir -p doc/records && { echo "Made by \`make $@\`, $$(date -u +%Y-%m-%d)."; echo; } > doc/records/$@.md
+	$(PYTHON) benches/crossed_corners.py record $(CROSSED_RUNS) >> doc/records/$@.md
 
 clean:
 	rm -rf build
