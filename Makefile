@@ -15,7 +15,11 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
 all: netlists
 
-netlists: build/spice/test_logic.spice build/dither/normal.inc build/dither/testmode.inc
+# everything the configurations read that is built, the core's GDS included
+netlists: build/spice/test_logic.spice build/dither/normal.inc build/dither/testmode.inc build/layout/resonator_core.gds
+
+build/layout/resonator_core.gds: layout/resonator_core.py
+	$(PYTHON_EXE) layout/resonator_core.py --out $@
 
 build/synth/test_logic.json: rtl/test_logic.sv flow/synth.tcl
 	mkdir -p build/synth
