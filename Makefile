@@ -11,7 +11,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout array-png test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch testmode-long run-times method-check crossed-corners clean
+.PHONY: all netlists layout array-png test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch testmode-long notch-extraction run-times method-check crossed-corners clean
 
 all: netlists
 
@@ -86,6 +86,11 @@ testmode-mismatch: netlists
 	signoff sim signoff/modulator.toml testmode --corner ss_cold --samples 30 -j $(JOBS) \
 		--out build/testmode-mismatch 2>&1 | tee -a doc/records/$@.md
 	echo '```' >> doc/records/$@.md
+
+# nominal notch of the core's schematic against its extraction at every corner
+notch-extraction: netlists
+	{ echo "Made by \`make $@\`, $$(date -u +%Y-%m-%d), nominal runs of the notch bench with and without --schematic."; echo; } > doc/records/$@.md
+	$(PYTHON) benches/notch_extraction.py | tee -a doc/records/$@.md
 
 # the test-mode bench over 1000 clocks at tt and ss_cold, with the peak of each integrator
 # in every 30-clock block, to show where the relay's envelope settles

@@ -99,3 +99,17 @@ Each entry is a design failure met while the circuits were built, with its cause
 **The ff_cold difference follows the supply, not the amplitude or the temperature.** Nominal loop-fit runs at ff_cold (`signoff sim ... loopfit --corner ff_cold --samples 0`, copies of the project with one deck or netlist line changed) read -0.061% with the usual 0.3 V start of I1, -0.067% with a 0.15 V start, -0.059% at 27 C and -0.032% at 1.8 V. An effect that is the same at half the amplitude is linear in the states, so it is not a nonlinearity of the op-amps or the junctions, and the coefficient deck should be able to see it once its cause is known. With an ideal buffer between x2 and the comparator input the difference read -0.050%, so the comparator's kickback carries about a sixth of it. What moves with the supply at fixed transistors is the phase swing (switch charge and clock feedthrough) and the clock generator's timing between each phase and its delayed copy, which sets how well the plate-b switches are open before the plate-a switches move. With both delay capacitors of the clock generator at twice their area the difference read -0.056%, so the late-phase timing is not the cause, and the switch charge of the phase swing is left as the suspect. It has not been isolated. The fit's own standard error at ff_cold is 0.012 to 0.019%, so the difference is well above the fit's noise; the own row loopfit_standard_error now holds that figure to 0.05% at every corner.
 
 **The first decision of a loop run fell to numerical noise.** The bench clock starts low, so the comparator decides at once, and with x2 at vcm two simulator settings gave opposite first decisions and wholly different runs (the tone at tt read -6.02 dB with Gear at 10 ns and -5.75 dB with the trapezoidal rule, from different trajectories). x2 now starts 20 mV below vcm, which makes that decision low in every run we compared but one: at tt the Gear 0.5 ns reference still fired high at the first clock edge, about 20 ns in, on the -19 mV input (doc/records/method-check.md). The power-up sequence of the clock generator and the comparator's reset before the first edge is the suspect; it has not been traced.
+
+## Layout of the resonator core
+
+**The first DRC run failed on the 4 µm pfet of the damping path.** The finger count came from rounding 4/3 to one, so the device was drawn as one 4 µm finger whose diffusion ran into the nwell tap (difftap.3, lvtn.3a, mcon.2). Finger counts are now rounded up, which draws it as two 2 µm fingers.
+
+**The dither cell's via3 came out 0.195 µm wide.** Each corner of the via was snapped to the 5 nm grid on its own. Vias are now placed by their snapped centre.
+
+**The first extraction read the notch 0.18 to 0.21% low, with a pole radius of 1.0013.** The top-plate nets picked up 1 to 2 fF each from v1 and v2, mostly at crossings on the bus (about 0.1 fF for each metal 4 line over metal 3) and beside the tabs of the next column. The top plates now leave the array upwards and come down at the sides to the switches at the ends of the row, v1 and v2 run first on the lower bus, and vcm shields run beside them. The extraction now sits 0.026 to 0.033% below the schematic at every corner (doc/records/notch-extraction.md).
+
+**2.27 fF from the damping gate node to I2's virtual ground moved the notch by 0.06%** and pushed the pole radius above 1. Each switch now keeps the lines of its two nets on opposite sides, with straps trimmed to their own columns, which leaves 0.42 fF.
+
+**The vcm shields between the rows first took the wrong track.** They reached across the channel, and LVS reported vcm shorted to vg1 and vg2.
+
+**The draws of the core's devices could not be printed once the core was extracted.** The notch and loop-fit decks named five core devices to prove that both decks drew the same mismatch, and the extraction renumbers devices. Both decks now print only the draws of the clock generator, bias tree and op-amps, which come before the core in the same order in both decks.
