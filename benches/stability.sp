@@ -115,7 +115,11 @@ let ok = 1
 if cross1 <= 0 | cross2 <= 0
   let ok = 0
 end
-if abs(loop1_deg[0]) > 10 | abs(loop2_deg[0]) > 10
+* Negative feedback is judged at 1 kHz, because off-switch leakage on the virtual
+* ground sets a zero of a few hertz at the cold corner, which tilts the phase at 10 Hz.
+meas ac sign1 find loop1_deg at = 1e3
+meas ac sign2 find loop2_deg at = 1e3
+if abs(sign1) > 45 | abs(sign2) > 45
   let ok = 0
 end
 if loop1_db[npoints-1] > -10 | loop2_db[npoints-1] > -10
