@@ -98,6 +98,8 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The ff_cold difference follows the supply, not the amplitude or the temperature.** Nominal loop-fit runs at ff_cold (`signoff sim ... loopfit --corner ff_cold --samples 0`, copies of the project with one deck or netlist line changed) read -0.061% with the usual 0.3 V start of I1, -0.067% with a 0.15 V start, -0.059% at 27 C and -0.032% at 1.8 V. An effect that is the same at half the amplitude is linear in the states, so it is not a nonlinearity of the op-amps or the junctions, and the coefficient deck should be able to see it once its cause is known. With an ideal buffer between x2 and the comparator input the difference read -0.050%, so the comparator's kickback carries about a sixth of it. What moves with the supply at fixed transistors is the phase swing (switch charge and clock feedthrough) and the clock generator's timing between each phase and its delayed copy, which sets how well the plate-b switches are open before the plate-a switches move. With both delay capacitors of the clock generator at twice their area the difference read -0.056%, so the late-phase timing is not the cause, and the switch charge of the phase swing is left as the suspect. It has not been isolated. The fit's own standard error at ff_cold is 0.012 to 0.019%, so the difference is well above the fit's noise; the own row loopfit_standard_error now holds that figure to 0.05% at every corner.
 
+**On the extracted core the loop fit and the coefficients part by 0.1% at tt.** With the core's layout key, the nominal loop-fit run at tt reads 454.64 kHz and the coefficients 455.09 kHz, against 455.36 and 455.22 kHz on the schematic. The loop sees both resonator transfers about 0.15% smaller and I1 losing 0.07% more a clock. We took the extracted netlist of that run and ran both decks by hand with groups of its coupling capacitors left out. With every coupling between the virtual grounds or the shared plates (vg1, vg2, n1, n2) and any signal or reference net removed, the two agree within 0.002%. No single group does it: the couplings of the virtual grounds to vcm, those between the two halves of each plate-b switch, those across the integrators, those to the phase lines and those of the damping plate each move the difference by only 0.004 to 0.01%. A faster op-amp (bias current 14 µA) leaves the difference at 0.093%, so it is not incomplete settling, while a slower one (7 µA) turns it to -0.19%. The term is not found yet. notch_method_check stays in signoff/pending, and the notch row keeps the coefficient figure, which sits 0.1% from the loop at tt.
+
 **The first decision of a loop run fell to numerical noise.** The bench clock starts low, so the comparator decides at once, and with x2 at vcm two simulator settings gave opposite first decisions and wholly different runs (the tone at tt read -6.02 dB with Gear at 10 ns and -5.75 dB with the trapezoidal rule, from different trajectories). x2 now starts 20 mV below vcm, which makes that decision low in every run we compared but one: at tt the Gear 0.5 ns reference still fired high at the first clock edge, about 20 ns in, on the -19 mV input (doc/records/method-check.md). The power-up sequence of the clock generator and the comparator's reset before the first edge is the suspect; it has not been traced.
 
 ## Layout of the resonator core
