@@ -5,8 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan. A second reading of the plan and the specification
 added cases S1 to S4. After the first landing the changed plan was reviewed again
 (cases C1 to C5), and once more after the run budget was measured (D1 to D5). This
-table keeps the C and D cases that the present circuits and benches cover; C1, C2,
-C4 and D4 wait for the drawn core and the model. Each finding below was worked as a failing case, and the plan
+table keeps the C and D cases; C4 and D4 wait for the model. Each finding below was worked as a failing case, and the plan
 or the circuit was changed where it held. No limit was eased.
 
 The state column says what stands today: *run* means a bench or test exercises the
@@ -152,6 +151,29 @@ the case stands in ``signoff/pending``.
        1.86 mV), 30 samples at tt; ``make testmode-mismatch`` for the sum with
        switch charge
      - blocks run; the mismatch target is not run yet
+   * - C1
+     - The layout plan counted 21 whole units in I1's integrating capacitor
+       besides the trim cell, a notch 2.2% low and an LVS mismatch; odd counts
+       cannot all hold the centre cell.
+     - blocking
+     - 84 whole units, I1 integrating 20 and the trim cell, each capacitor's
+       centroid on the array's centre (an odd count takes the centre cell or
+       three units about it), from one table of counts in the layout script.
+     - LVS of the core in ``signoff/resonator_core.toml``; the script refuses an
+       assignment whose centroids miss the centre; ``core_notch`` on the
+       extraction; doc/resonator_core_array.png
+     - run
+   * - C2
+     - The offset budget of +-15 mV cannot close with the plan's block sigmas:
+       with 6 mV of switch charge at x2, sigma is 8.5 mV.
+     - serious
+     - Block sigmas as built (comparator 2.5 mV, op-amps 0.8 mV), the constant
+       switch charge held to about 3 mV at x2.
+     - own offset rows (0.72 and 1.86 mV); ``make testmode-mismatch``
+       (doc/records/testmode-mismatch.md); the loop fit prints each
+       integrator's drift and its equivalent offset at x2
+     - blocks and mismatch run; the own effective-offset row comes with the
+       model (D4)
    * - C3
      - The test pin is asynchronous. Holding the LFSR directly on its level lets
        a test edge inside the setup window load some bits and shift others, which
@@ -163,6 +185,15 @@ the case stands in ``signoff/pending``.
        held seed and from an all-zero register; ``lfsr_sequence`` holds the
        transistor cells to the RTL at every corner
      - run
+   * - C4
+     - Once the core is drawn, a k1 fault patched into the schematic alone or
+       the layout alone fails LVS first and moves no model figure.
+     - serious
+     - The k1 patch edits the schematic and the layout script's count table
+       together, so LVS matches and the extracted k1 of 8 reaches the sndr row.
+     - the k1 fault entry, aimed at the sndr row; the count table already
+       places k1 = 8 with its centroid on the centre
+     - pending (fault_k1_eight_units, with the model)
    * - C5
      - The run budget left out the lfsr bench, the fault reruns, the nominal
        notch runs and the tone bench's model runs.
@@ -178,8 +209,9 @@ the case stands in ``signoff/pending``.
      - The notch bench reads the charge from every plate net into each virtual
        ground by AC runs with the phases held as in each phase.
      - known-answer test (5 fF gives +0.0759%); ``notch_method_check`` row
-     - run; the row misses at ff_cold (0.056% against 0.05%) and stands in
-       ``signoff/pending``
+     - run; on the extracted core the row misses by about 0.1% at tt, a term
+       of the couplings at the virtual grounds that the coefficients do not
+       see, and stands in ``signoff/pending``
    * - D2
      - One dc gain at vcm stands in for the op-amp where the states swing to
        +-0.37 V, which halves the finite-gain shift at the slow corners.
@@ -194,9 +226,18 @@ the case stands in ``signoff/pending``.
      - serious
      - The check row runs the loop fit and the coefficients on the same draw, at
        two samples a corner, and reads gains closed-loop. The loop-fit bench
-       compares twelve mismatch draws of both decks.
+       compares the mismatch draws of seven devices outside the core in both
+       decks (the extraction renumbers the core's own devices).
      - ``notch_method_check``, 8 runs
-     - run; pending at ff_cold as above
+     - run; pending as above
+   * - D4
+     - Without a loop run per sample, the model loses the constant switch
+       charge, about 6 mV at x2 and 40% of the offset budget.
+     - serious
+     - A model sample adds a few clocks of the core with its op-amps and real
+       phases.
+     - test_code row; the effective-offset row
+     - pending (model)
    * - D5
      - The budget did not close with the change's own runs.
      - serious
