@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FOLDERS = ("spice", "benches", "signoff", "sable_notch", "tests")
+FOLDERS = ("spice", "benches", "signoff", "sable_notch", "tests", "layout")
 
 
 def make_copy(work, name, netlist, edit):
@@ -19,11 +19,11 @@ def make_copy(work, name, netlist, edit):
     for folder in FOLDERS:
         shutil.copytree(ROOT / folder, copy / folder)
 
-    # generated netlists are read by the configuration, so they come along
-    built = ROOT / "build" / "spice"
-    if not built.is_dir():
-        raise SystemExit("error: build/spice is missing, run 'make netlists' first")
-    shutil.copytree(built, copy / "build" / "spice")
+    # what make netlists builds is read by the configuration, so it comes along
+    for built in ("spice", "dither", "layout"):
+        if not (ROOT / "build" / built).is_dir():
+            raise SystemExit(f"error: build/{built} is missing, run 'make netlists' first")
+        shutil.copytree(ROOT / "build" / built, copy / "build" / built)
 
     path = copy / "spice" / netlist
     path.write_text(edit(path.read_text()))
