@@ -114,6 +114,6 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The vcm shields between the rows first took the wrong track.** They reached across the channel, and LVS reported vcm shorted to vg1 and vg2.
 
-**The trim cell was set with 4.1/A where the state matrix gives 3.0/A, and the schematic's notch sat 0.01 to 0.12% high in the mean.** On the extraction the nominal notch reads +0.020% at tt, -0.035% at ss_cold, 0.000% at ss_hot and +0.023% at ff_cold (doc/records/notch-extraction.md), +0.002% in the mean, because the wiring adds about 0.03% of loss that the schematic did not have. The trim cell is kept as drawn. It is not rechecked by a sweep of the trim on the extraction, since that needs the layout redrawn at every step, and the mismatch mean of the 30-sample notch row is read in CI.
+**The trim cell was set with 4.1/A where the state matrix gives 3.0/A, and the schematic's notch sat 0.01 to 0.12% high in the mean.** On the extraction the nominal notch reads +0.020% at tt, -0.035% at ss_cold, 0.000% at ss_hot and +0.023% at ff_cold (doc/records/notch-extraction.md), +0.002% in the mean, because the extracted wiring lowers the notch by about 0.03% against the schematic. The trim cell is kept as drawn. It is not rechecked by a sweep of the trim on the extraction, since that needs the layout redrawn at every step, and the mismatch mean of the 30-sample notch row is read in CI.
 
 **The draws of the core's devices could not be printed once the core was extracted.** The notch and loop-fit decks named five core devices to prove that both decks drew the same mismatch, and the extraction renumbers devices. Both decks now print only the draws of the clock generator, bias tree and op-amps, which come before the core in the same order in both decks.
