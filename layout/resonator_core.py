@@ -26,14 +26,18 @@ PLATES = {
     "ci2": ("vg2", "v2"), "k2": ("n2", "k2a"), "a2": ("n2", "a2a"), "dummy": ("vcm", "vcm"),
 }
 
-# fractional cells, side in um (w, l), from the outside in on the left and the inside out on the right;
+# fractional cells, side in um (w, l), from the outside in on the left and on the right;
 # the test DAC's 3.107 um is off the 5 nm grid, so it is drawn 3.105 by 3.110 um (same area within 0.03%)
 FRACTIONAL = [
     ("trim", "vg1", "v1", 4.79, 4.79),
     ("dither", "n1", "d1a", 1.845, 1.845),
     ("test_dac", "n2", "t2a", 3.105, 3.11),
-    ("damping", "dmp", "vcm", 4.68, 4.68),
 ]
+
+# The damping capacitor sits under the switch row, below its two switches, because every femtofarad on
+# its toggled plate adds to the damping. Its top plate dmp and the gate node dmpg stay off the bus.
+DAMPING = ("damping", "dmp", "vcm", 4.68, 4.68)
+DAMPING_SWITCHES = ("s2dv", "s2dg")
 
 COLUMNS, ROWS = 7, 13
 
@@ -52,9 +56,9 @@ TOP_TRACKS = ["vcm", None, "vg1", "n1", None, "vg2", "n2", None, "vcm"]
 TOP_BUS = ["vcm", None, "vg1", "n1", None, "vg2", "n2"]
 
 # horizontal met3 bus between the array and the switches, from the array down; v1 and v2 first, so that
-# their lines from the array cross nothing
-BUS = ["v1", "v2", "dmp", "b1a", "a1a", "k1a", "d1a", "k2a", "a2a", "t2a", "vin", "vsel", "dac1", "dac2",
-       "dact", "dith", "dmpg", "test", "testb", "phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b",
+# their lines from the array cross nothing. The two empty slots keep every track where the notch was tuned.
+BUS = ["v1", "v2", None, "b1a", "a1a", "k1a", "d1a", "k2a", "a2a", "t2a", "vin", "vsel", "dac1", "dac2",
+       "dact", "dith", None, "test", "testb", "phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b",
        "phi2d", "phi2db", "vcm"]
 
 PORTS = ["vin", "vcm", "v1", "vg1", "v2", "vg2", "dac1", "dac2", "dact", "dith", "test", "testb",
@@ -300,11 +304,14 @@ class SwitchRow:
         self.nfet_y = y
         self.pfet_y = y + 5.2
         self.verticals = []  # (net, x, lower y)
+        self.starts = {}
+        self.drains = {}  # pfet and nfet drain vias
 
     def place(self, switch):
-        _, net_a, net_b, gate_n, gate_p, width_n, width_p = switch
+        name, net_a, net_b, gate_n, gate_p, width_n, width_p = switch
         drawing = self.drawing
         x = self.x
+        self.starts[name] = x
         fingers_p, fingers_n = finger_count(width_p), finger_count(width_n)
         length_p, source_p, drain_p, gate_px, gate_py, columns_p = transistor(
             drawing, x + 1.0, self.pfet_y, width_p, fingers_p, "left")
@@ -322,6 +329,7 @@ class SwitchRow:
         # net_b from the right crosses none of net_a's
         source_px, source_nx, drain_px, drain_nx = candidates
         right = max(x + 1.0 + length_p, gate_nx + 0.2, candidates[-1] + 0.2) + 0.5
+        self.drains[name] = ((drain_px, drain_p), (drain_nx, drain_n))
 
         for strap_y, ends in ((source_p, columns_p[0::2] + [source_px]), (drain_p, columns_p[1::2] + [drain_px]),
                               (source_n, columns_n[0::2] + [source_nx]), (drain_n, columns_n[1::2] + [drain_nx])):
@@ -361,6 +369,48 @@ class SwitchRow:
         drawing.box("met1_pin", left + 0.5, y - 0.2, left + 1.5, y + 0.2)
 
 
+# damping capacitor
+
+def damping(drawing, switches, vcm_y):
+    """The damping MIM under the row: dmp comes down from both switches' drains to the top plate, and vcm
+    comes down to the bottom plate in the gap before the first switch."""
+    *_, width, height = DAMPING
+    join_y = switches.nfet_y - 3.0
+    drops = []
+    for name in DAMPING_SWITCHES:
+        (pfet_x, pfet_y), (nfet_x, _) = switches.drains[name]
+        drawing.box("met2", pfet_x - 0.16, pfet_y - 0.16, nfet_x + 0.16, pfet_y + 0.16)
+        drawing.box("met2", nfet_x - 0.16, join_y - 0.185, nfet_x + 0.16, pfet_y + 0.16)
+        drawing.square("via2", nfet_x, join_y, 0.1)
+        drawing.square("met2", nfet_x, join_y, 0.185)
+        drawing.box("met3", nfet_x - 0.2, join_y - 0.65, nfet_x + 0.2, join_y + 0.2)
+        drawing.square("via3", nfet_x, join_y - 0.45, 0.1)
+        drops.append(nfet_x)
+
+    # capacitor, its top plate joined to both drops on met4; the drops' met3 pads keep 1.34 um from the
+    # capm edge (capm.11, capm.2b)
+    centre = (drops[0] + drops[-1]) / 2
+    left = snap(centre - width / 2)
+    high = snap(join_y - 2.05)
+    low = snap(high - height)
+    drawing.box("capm", left, low, left + width, high)
+    drawing.box("met4", left, low, left + width, high)
+    drawing.box("met4", centre - 0.5, high, centre + 0.5, join_y - 0.2)
+    drawing.box("met4", drops[0] - 0.2, join_y - 0.7, drops[-1] + 0.2, join_y - 0.2)
+    for via_x in spread(left, width):
+        for via_y in spread(low, height):
+            drawing.square("via3", via_x, via_y, 0.1)
+    drawing.box("met3", left - 0.14, low - 0.14, left + width + 0.14, high + 0.14)
+
+    # bottom plate to the vcm track, down the gap between the previous switch and the first one
+    feed_x = switches.starts[DAMPING_SWITCHES[0]] - 0.3
+    middle = (low + high) / 2
+    drawing.box("met3", feed_x - 0.2, middle - 0.3, left, middle + 0.3)
+    drawing.via3(feed_x, middle)
+    drawing.via3(feed_x, vcm_y)
+    drawing.box("met4", feed_x - 0.2, middle, feed_x + 0.2, vcm_y)
+
+
 # the core
 
 def draw(counts=COUNTS):
@@ -377,7 +427,8 @@ def draw(counts=COUNTS):
     bus_low = switches.pfet_y + FINGER_WIDTH + 3.0 + 4 * TRACK_PITCH
     track_y = {}
     for k, net in enumerate(reversed(BUS)):
-        track_y[net] = bus_low + TRACK_PITCH * k
+        if net:
+            track_y[net] = bus_low + TRACK_PITCH * k
     bus_high = bus_low + TRACK_PITCH * (len(BUS) - 1)
     array_low = bus_high + 3.4
 
@@ -385,7 +436,7 @@ def draw(counts=COUNTS):
     half_x, half_y = COLUMNS // 2, ROWS // 2
     positions = ([("fraction", FRACTIONAL[0]), ("fraction", FRACTIONAL[1])]
                  + [("array", x) for x in range(-half_x - 1, half_x + 2)]
-                 + [("fraction", FRACTIONAL[2]), ("fraction", FRACTIONAL[3])])
+                 + [("fraction", FRACTIONAL[2])])
     x = 1.0
     columns = []
     for kind, what in positions:
@@ -395,7 +446,9 @@ def draw(counts=COUNTS):
             column = Column(x, [what[2]], [what[1]])
         columns.append((kind, what, column))
         x += column.width
-    array_right = x
+    # one fractional column's width stays empty at the right, so that the side lines and every
+    # top-plate net keep the length the notch was tuned with
+    array_right = x + Column(x, [DAMPING[2]], [DAMPING[1]]).width
 
     def row_low(row):
         return array_low + (row + half_y + 1) * ROW_PITCH
@@ -450,9 +503,11 @@ def draw(counts=COUNTS):
         right_end = side_x.get(("right", net), array_right - 0.5) + 0.2
         drawing.box("met3", left_end, y - 0.2, right_end, y + 0.2)
 
-    # local tracks of the top-plate nets under the bus, reached by the side lines and the end switches
+    # local tracks under the bus: the top-plate nets, reached by the side lines and the end switches,
+    # and dmpg between its two switches
     local_y = {"vg1": bus_low - 3 * TRACK_PITCH, "n1": bus_low - 4 * TRACK_PITCH,
-               "vg2": bus_low - 3 * TRACK_PITCH, "n2": bus_low - 4 * TRACK_PITCH}
+               "vg2": bus_low - 3 * TRACK_PITCH, "n2": bus_low - 4 * TRACK_PITCH,
+               "dmpg": bus_low - 5 * TRACK_PITCH}
     for (side, net), line_x in side_x.items():
         low = track_y["vcm"] if net == "vcm" else local_y[net]
         drawing.box("met4", line_x - 0.2, low - 0.2, line_x + 0.2, top_y[net] + 0.2)
@@ -466,6 +521,8 @@ def draw(counts=COUNTS):
         drawing.square("via3", via_x, y, 0.1)
     local_span = {}
     for net, via_x, lower in switches.verticals:
+        if net == DAMPING[1]:
+            continue
         y = local_y.get(net, track_y.get(net))
         drawing.box("met2", via_x - 0.16, lower - 0.16, via_x + 0.16, y + 0.185)
         drawing.square("via2", via_x, y, 0.1)
@@ -478,7 +535,7 @@ def draw(counts=COUNTS):
         drawing.box("met3", left_end, y - 0.2, right_end, y + 0.2)
     for net, y in local_y.items():
         side = "left" if net in ("vg1", "n1") else "right"
-        ends = local_span[net] + [side_x[(side, net)]]
+        ends = local_span[net] + ([side_x[(side, net)]] if (side, net) in side_x else [])
         drawing.box("met3", min(ends) - 0.2, y - 0.2, max(ends) + 0.2, y + 0.2)
 
     for net in PORTS:
@@ -491,6 +548,7 @@ def draw(counts=COUNTS):
         drawing.text("met3_label", net, label_x, y)
         drawing.box("met3_pin", label_x - 0.2, y - 0.2, label_x + 0.2, y + 0.2)
 
+    damping(drawing, switches, track_y["vcm"])
     return drawing, placed
 
 
@@ -521,14 +579,14 @@ def write_png(placed, path, command):
         for y in range(-half_y - 1, half_y + 2):
             name = placed.get((x, y), "dummy")
             square(name, x, y, "" if name == "dummy" else name)
-    for x, (name, *_, width, _) in zip((-half_x - 3, -half_x - 2, half_x + 2, half_x + 3), FRACTIONAL):
+    for x, (name, *_, width, _) in zip((-half_x - 3, -half_x - 2, half_x + 2), FRACTIONAL):
         square("fraction", x, 0, "", 0.8 * width / UNIT)
         cell.shapes(text_layer).insert(db.DText(name[:4], db.DTrans(db.DVector(x - 0.35, -0.8))))
 
     legend_x = half_x + 5
     entries = [(name, f"{name} ({PLATES[name][0]}/{PLATES[name][1]}): {counts[name]}") for name in COUNTS]
     entries.append(("dummy", f"dummy, both plates vcm: {counts.get('dummy', 0)} + ring {2 * (COLUMNS + ROWS + 2)}"))
-    entries.append(("fraction", "fractional: trim, dither, test DAC, damping"))
+    entries.append(("fraction", "fractional: trim, dither, test DAC"))
     for row, (name, label) in enumerate(entries):
         y = half_y + 1 - row * 1.2
         cell.shapes(layers[name]).insert(db.DBox(legend_x, y - 0.4, legend_x + 0.8, y + 0.4))
