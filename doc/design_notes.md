@@ -108,12 +108,16 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The dither cell's via3 came out 0.195 µm wide.** Each corner of the via was snapped to the 5 nm grid on its own. Vias are now placed by their snapped centre.
 
-**The first extraction read the notch 0.18 to 0.21% low, with a pole radius of 1.0013.** The top-plate nets picked up 1 to 2 fF each from v1 and v2, mostly at crossings on the bus (about 0.1 fF for each metal 4 line over metal 3) and beside the tabs of the next column. The top plates now leave the array upwards and come down at the sides to the switches at the ends of the row, v1 and v2 run first on the lower bus, and vcm shields run beside them. The extraction now sits 0.026 to 0.033% below the schematic at every corner (doc/records/notch-extraction.md).
+**The first extraction read the notch 0.18 to 0.21% low, with a pole radius of 1.0013.** The top-plate nets picked up 1 to 2 fF each from v1 and v2, mostly at crossings on the bus (about 0.1 fF for each metal 4 line over metal 3) and beside the tabs of the next column. The top plates now leave the array upwards and come down at the sides to the switches at the ends of the row, v1 and v2 run first on the lower bus, and vcm shields run beside them. The extraction now sits 0.022 to 0.029% below the schematic at every corner (doc/records/notch-extraction.md).
 
 **2.27 fF from the damping gate node to I2's virtual ground moved the notch by 0.06%** and pushed the pole radius above 1. Each switch now keeps the lines of its two nets on opposite sides, with straps trimmed to their own columns, which leaves 0.42 fF.
 
 **The vcm shields between the rows first took the wrong track.** They reached across the channel, and LVS reported vcm shorted to vg1 and vg2.
 
-**The trim cell was set with 4.1/A where the state matrix gives 3.0/A, and the schematic's notch sat 0.01 to 0.12% high in the mean.** On the extraction the nominal notch reads +0.020% at tt, -0.035% at ss_cold, 0.000% at ss_hot and +0.023% at ff_cold (doc/records/notch-extraction.md), +0.002% in the mean, because the extracted wiring lowers the notch by about 0.03% against the schematic. The trim cell is kept as drawn. It is not rechecked by a sweep of the trim on the extraction, since that needs the layout redrawn at every step, and the mismatch mean of the 30-sample notch row is read in CI.
+**The trim cell was set with 4.1/A where the state matrix gives 3.0/A, and the schematic's notch sat 0.01 to 0.12% high in the mean.** On the extraction the nominal notch reads +0.024% at tt, -0.031% at ss_cold, +0.004% at ss_hot and +0.026% at ff_cold (doc/records/notch-extraction.md), +0.006% in the mean, because the extracted wiring lowers the notch by about 0.03% against the schematic. The trim cell is kept as drawn. It is not rechecked by a sweep of the trim on the extraction, since that needs the layout redrawn at every step, and the mismatch mean of the 30-sample notch row is read in CI.
+
+**On the first extraction the test-mode relay swung only 20% and 31% at tt, at 446.8 kHz.** The toggled damping plate counts every capacitance on its net, and the net ran along the bus beside v2 and b1a, with 72 fF of wiring against the 61 fF of the whole damping plate. A state fit of the loop in test mode (the loop-fit deck with test high) read a damping of 0.105 against 0.048 on the schematic, and 22.5 fF from the plate to v2 put about 1.7% more capacitance across I2 in phi1. The damping capacitor now sits under its own two switches, and its net carries 7.4 fF of wiring, with under 0.5 fF to any signal. The same fit then reads a damping of 0.052 at tt. The MIM is kept at 0.88 unit, because the relay's amplitude follows the ratio of the test DAC to the damping, and the extra 9% of damping brings the I2 peak of 67 to 69% that the schematic reached over 1000 clocks (doc/records/testmode-long.md) down toward 62%.
+
+**The short damping net first failed DRC.** KLayout reported capm.2b_a (1.2 µm from the bottom plate to other metal 3) and Magic capm.11, because the metal 3 landing pads of the plate's via stacks sat 0.41 µm above the bottom plate. The capacitor now sits 1.35 µm below the pads and is reached by a metal 4 bar.
 
 **The draws of the core's devices could not be printed once the core was extracted.** The notch and loop-fit decks named five core devices to prove that both decks drew the same mismatch, and the extraction renumbers devices. Both decks now print only the draws of the clock generator, bias tree and op-amps, which come before the core in the same order in both decks.

@@ -1,0 +1,3 @@
+Made by `make testmode-mismatch`, 2026-12-20.
+
+```
