@@ -91,6 +91,14 @@ The test-mode runs read an oscillation of 456.52 kHz at every corner. Power is 0
 
 That CI run took 61 minutes and 461 core-minutes of bench time on 8 cores, but the machine also carried four reference runs of `make method-check` throughout (load average 12 to 14), so these times are upper bounds of the times on an idle machine. A tone run took up to 59 minutes and a test-mode run up to 37 minutes there. Measured one after the other at tt with `make run-times` (doc/records/run-times.md, load average 7 to 15), a tone run took 1425 s of CPU, a test-mode run 967 s and a notch sample 7 s. So the tone and test-mode runs stand over their 15- and 10-minute bounds of the run budget as far as these runs show (no run on an idle core was made), and the block benches take about 21 core-minutes against 10. These misses stand in signoff/pending (run_budget).
 
+## The drawn core
+
+The resonator core is the one block drawn. layout/resonator_core.py places its 84 whole MIM units in one common-centroid array (7 by 13 cells inside a ring of dummies tied to vcm), with every capacitor's centroid on the array's centre, from one table of counts that the script checks. The trim, dither and test-DAC cells sit at the ends of the centre row, the damping capacitor under its own switches, and the lvt transmission gates in one row beside the array with the phase lines along it. The cell is 238.9 by 152.2 µm. `make layout` writes build/layout/resonator_core.gds, which is never committed.
+
+![Unit assignment of the array](doc/resonator_core_array.png)
+
+`signoff run signoff/resonator_core.toml` checks the GDS with the kit's KLayout deck and Magic, matches it in netgen against spice/resonator_core.spice, extracts its capacitance with Magic and runs the notch bench on the extraction at every corner, with the op-amps, bias tree and clock generator around it taken from their schematics. A planted fault (tests/faults/layout_unit.patch) moves one k1 unit onto the a1 plate and must fail LVS. In signoff/modulator.toml the core has its layout key, so every bench that holds the core, the loop benches included, simulates its extraction; the other blocks are simulated from their schematics. The extraction's nominal notch sits 0.022 to 0.029% below the schematic's (doc/records/notch-extraction.md).
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine with the tools below:
@@ -107,12 +115,16 @@ Longer runs are make targets whose results are recorded in doc/records, each fil
 | `make run-times` | one tone, one test-mode and one notch run at tt, one after the other, with wall and CPU time |
 | `make method-check` | tone and test mode at tt and ss_cold against the same decks at Gear, 0.5 ns and reltol=1e-4 |
 | `make testmode-mismatch` | test mode from rest over 30 mismatch samples at ss_cold |
+| `make testmode-long` | test mode over 1000 clocks at tt and ss_cold, with the peak of each integrator in every 30-clock block |
+| `make notch-extraction` | the nominal notch of the core's schematic against its extraction at every corner |
+| `make crossed-corners` | each block's shortest bench at the crossings of supply, temperature and passives that the specification's ranges allow |
 | `make miller-sweep`, `make notch-trim` | settling against the Miller capacitor, and the notch with and without the trim cell |
 | `make reset-test`, `make entry-test` | the Icarus reset check and the test-entry bench of the test logic |
+| `make layout`, `make array-png` | build/layout/resonator_core.gds from layout/resonator_core.py, and the array picture doc/resonator_core_array.png |
 
 ## Tools
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, GNU make, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine (`signoff help`). signoff runs every bench at the corners of the specification, with fixed-seed mismatch where a row asks for samples, and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and nothing is signed off then.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, netgen, KLayout (with its Python module klayout.db), GNU make, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine (`signoff help`). signoff runs every bench at the corners of the specification, with fixed-seed mismatch where a row asks for samples, and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and nothing is signed off then.
 
 ## Layout of the repository
 
@@ -123,6 +135,7 @@ The project needs ngspice, Yosys (with read_slang), Icarus Verilog, GNU make, Py
 | sable_notch/ | Python measurement code (tone, test mode, notch coefficients, loop fit) |
 | rtl/ | the test logic (synchroniser and dither LFSR) |
 | flow/ | synthesis of the test logic and its SPICE netlister |
-| signoff/ | modulator.toml, the locked modulator.limits.toml and resonator_core.limits.toml, pending |
+| layout/ | resonator_core.py, the klayout.db script that draws the core |
+| signoff/ | modulator.toml and resonator_core.toml, the locked modulator.limits.toml and resonator_core.limits.toml, pending |
 | tests/ | pytest tests, cases/, fixtures/, faults/ |
-| doc/ | design_review.rst, design_notes.md, records/ |
+| doc/ | design_review.rst, design_notes.md, records/, the core's array picture |
