@@ -177,6 +177,8 @@ def cell(row, result, corners, corner):
     if row["name"] not in result:
         return "no value"
     entry = result[row["name"]]
+    if verdict(entry["status"]) == "not measured":
+        return "no value, **not measured**"
     unit = f" {row['unit']}" if "unit" in row else ""
     values = entry["values"]
     if len(values) > 1 and min(values) != max(values):
@@ -212,7 +214,8 @@ def record(out):
         print(f"| {name} | {corner['process']} | {corner['temp']} C | {corner['vdd']} V | "
               f"{corner['res']}, {corner['cap']} |")
     print()
-    print("Every figure comes from the transistor schematic. Where a bench prints more than one value for "
+    print("The resonator core is simulated from its extraction and the other blocks from their schematics, "
+          "as in the locked configuration. Where a bench prints more than one value for "
           "a row (both op-amps, both phases, several edges), the table gives the least and the greatest, "
           "and the mark is signoff's own verdict on all of them. Rows with mismatch "
           "samples are left out at `--samples 0`, so the notch rows come back as nominal twins with the "

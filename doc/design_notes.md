@@ -30,6 +30,8 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The poly resistors were drawn 0.5 µm wide,** which is not one of the kit's standard widths. They are now 0.69 µm wide, with the lengths tuned again at every corner.
 
+**The settling bench gave no value at the crossing of the slow process with the high supply.** At ss, -40 C and 1.98 V, I2's down step came out 0.4096 V, over the bench's band of 0.4 V within 2%, because the switch charge of the plate switches grows with the supply and the plate levels were set for the locked corners. The steps themselves settled in 44.3 ns (I1) and 52.8 ns (I2) against 70 ns. The case stands in signoff/pending as crossed_settling_step. The same crossings were otherwise met by every block (doc/records/crossed-corners.md), apart from the slew, which misses there as at the locked slow corners.
+
 ## Comparator
 
 **The comparator decided on its own kickback.** With x2 driven through 2 kΩ and 1 pF, the input took a 27 mV kick at evaluation against 3 mV on the decoupled vcm, which reads as an offset of tens of mV. The input gates are now sampled onto 0.14 pF MIM capacitors and floated before the tail turns on, three inverter delays after the samplers open (one delay was not enough and left about 2 mV).
