@@ -86,6 +86,8 @@ testmode-mismatch: netlists
 	signoff sim signoff/modulator.toml testmode --corner ss_cold --samples 30 -j $(JOBS) \
 		--out build/testmode-mismatch 2>&1 | tee -a doc/records/$@.md
 	echo '```' >> doc/records/$@.md
+	echo >> doc/records/$@.md
+	$(PYTHON) benches/testmode_samples.py build/testmode-mismatch | tee -a doc/records/$@.md
 
 # nominal notch of the core's schematic against its extraction at every corner
 notch-extraction: netlists
