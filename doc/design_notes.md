@@ -82,7 +82,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **With the LFSR held at its seed, the 0.40-unit test DAC lands inside the window at tt.** The free-running LFSR entered test mode at whatever state the run had reached, so each run saw a different dither. Replayed from the seed, the 300-clock runs read 39.4% and 61.8% at tt, 40.2% and 63.7% at ss_cold, 39.9% and 63.6% at ss_hot and 39.5% and 60.6% at ff_cold (`signoff sim signoff/modulator.toml testmode` at each corner). The window of the bench is still clocks 200 to 300, and whether the envelope has settled there is not yet shown.
 
-**Test mode starts from rest and keeps oscillating in every mismatch sample at ss_cold.** `make testmode-mismatch` ran the whole circuit in test mode from rest over 30 mismatch samples at ss_cold (doc/records/testmode-mismatch.md, on the schematic core before it was drawn). y toggled in every sample, with swings of 39.0 to 41.1% (I1) and 63.3 to 64.8% (I2) over clocks 200 to 300, so the mismatch moves the relay's amplitude by under 2 points. The loop fit reads the constant charge that each integrator takes every clock, which is the switch charge with the op-amp offsets. Referred to x2 through k1 it is 5.8 to 6.5 mV at ss_cold and 2.3 to 6.5 mV over the corners and samples it ran on the extracted core. With the comparator's own offset (sigma 1.86 mV) that leaves the effective offset well inside the 15 mV budget. The relay's difference equations show why that is harmless. Test mode applies the test DAC's charge at once, so from rest x2 rings up to about 36% of the swing (140 mV) within 30 clocks, far past any offset of this size, and once it oscillates an offset e only shifts the switching level of a 230 mV swing. That moves the duty of y and the swing by about e/A, and the frequency only in second order. The own row on the effective offset with switch charge in every sample comes with the model's block runs.
+**Test mode starts from rest and keeps oscillating in every mismatch sample at ss_cold.** `make testmode-mismatch` ran the whole circuit in test mode from rest over 30 mismatch samples at ss_cold (doc/records/testmode-mismatch.md, on the schematic core before it was drawn). y toggled in every sample, with swings of 39.0 to 41.1% (I1) and 63.3 to 64.8% (I2) over clocks 200 to 300, so the mismatch moves the relay's amplitude by under 2 points. The loop fit reads the constant charge that each integrator takes every clock, which is the switch charge with the op-amp offsets. Referred to x2 through k1 it is 5.8 to 6.5 mV at ss_cold and 0.4 to 6.5 mV over the eight samples it ran at the four corners on the extracted core. With the comparator's own offset (sigma 1.86 mV) that leaves the effective offset well inside the 15 mV budget. The relay's difference equations show why that is harmless. Test mode applies the test DAC's charge at once, so from rest x2 rings up to about 36% of the swing (140 mV) within 30 clocks, far past any offset of this size, and once it oscillates an offset e only shifts the switching level of a 230 mV swing. That moves the duty of y and the swing by about e/A, and the frequency only in second order. The own row on the effective offset with switch charge in every sample comes with the model's block runs.
 
 ## Run cost
 
