@@ -27,7 +27,7 @@ xsink8 out ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 xsink9 out ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit, 9 x 10 uA for slew into 2.2 pF
 
 * compensation
-xnull o1 mid vss sky130_fd_pr__res_high_po_0p35 l=5.5 $ zero in the left half plane for phase at the ss corners
+xnull o1 mid vss sky130_fd_pr__res_high_po_0p35 l=6.5 $ left-half-plane zero, sized for phase at ff_cold and bandwidth at ss_hot on the extracted core
 xmiller1 mid out sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ Miller unit, 4 x 0.18 pF
 xmiller2 mid out sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ Miller unit, 4 x 0.18 pF
 xmiller3 mid out sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ Miller unit, 4 x 0.18 pF

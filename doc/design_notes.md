@@ -18,6 +18,10 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **Steps at ff_cold came out 0.389 V, 3% short of 0.4 V.** Switch charge walks each integrator every clock (I1 by about -6 to -11 mV, I2 by -1 to -6 mV, largest at ff_cold). The settling bench offsets its plate levels to cancel it, so every step stays within 2% of 0.4 V.
 
+**On the extracted core the loop bandwidth at ss_hot fell to 21.6 MHz, under its own 22 MHz row, and the phase margin at ff_cold to 62.9 degrees.** The drawn core adds about 0.26 pF at each virtual ground (mostly to vcm and across the two integrators) and about 0.3 pF at each output. A longer nulling resistor (l = 6.5 µm against 5.5 µm) moves the left-half-plane zero down and helps both: 23.3 MHz at ss_hot, 65.3 degrees at ff_cold and 80.0 at ss_cold. A Miller capacitor 4% smaller would have reached 22.2 MHz and 60.8 degrees, too close to both rows. The halved-Miller fault still reads 32 to 56 degrees at every corner. The zero costs settling time: the slowest step now settles in 60.7 ns at ss_hot against 55.0 ns before, inside the 70 ns row.
+
+**The settling bench's steps left their 0.4 V band on the extracted core.** At ss_hot I2's down step came out 0.3919 V and at ff_cold I1's down step 0.4090 V, over the bench's 2%, because the switch charge of the drawn core differs from the schematic's. The plate levels of the five judged steps were set again from the four corners' step errors, each to the middle of its spread, which leaves every step within 1.7%.
+
 **The slew figure read a switch kick, not the op-amp.** Moved onto the resonator core cell, the settling bench reads I1's steepest slope at 28.3 V/µs at ss_cold and 25.7 V/µs at ss_hot, under the own 30 V/µs row. The waveforms show I1 slewing at a steady 25 to 26 V/µs at ss_hot in both directions, on the old deck too. That deck's 35.7 V/µs came exactly 3 ns into the phase, where the output was still recovering from a switch kick that ran against the step. In the real core the k2 plate's kick runs with the step when it starts at the edge of the swing, so the slewing slope itself is the steepest. I2's 63 V/µs is inflated the same way (its 20 to 80% slope is about 27 V/µs at ss_hot). Settling holds at 51.9 and 54.6 ns against 70 ns. More slew needs more tail and sink current, and the op-amp already draws 13 units of 10 µA against its own 150 µA row, so opamp_slew stays in signoff/pending. The measure itself is unchanged.
 
 **Stacked diode cascodes do not fit the supply.** On the PMOS side they need 2 × 1.25 V at ss_cold, more than 1.62 V, so the bias tree uses self-cascodes with lvt PMOS devices.
