@@ -88,6 +88,8 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **Test mode starts from rest and keeps oscillating in every mismatch sample at ss_cold.** `make testmode-mismatch` ran the whole circuit in test mode from rest over 30 mismatch samples at ss_cold (doc/records/testmode-mismatch.md, on the schematic core before it was drawn). y toggled in every sample, with swings of 39.0 to 41.1% (I1) and 63.3 to 64.8% (I2) over clocks 200 to 300, so the mismatch moves the relay's amplitude by under 2 points. The loop fit reads the constant charge that each integrator takes every clock, which is the switch charge with the op-amp offsets. Referred to x2 through k1 it is 5.8 to 6.5 mV at ss_cold and 0.4 to 6.5 mV over the eight samples it ran at the four corners on the extracted core. With the comparator's own offset (sigma 1.86 mV) that leaves the effective offset well inside the 15 mV budget. The relay's difference equations show why that is harmless. Test mode applies the test DAC's charge at once, so from rest x2 rings up to about 36% of the swing (140 mV) within 30 clocks, far past any offset of this size, and once it oscillates an offset e only shifts the switching level of a 230 mV swing. That moves the duty of y and the swing by about e/A, and the frequency only in second order. The own row on the effective offset with switch charge in every sample comes with the model's block runs.
 
+**The test-mode envelope seemed to creep up over the 300-clock run.** In the first landing the peak of I2 in each 30-clock block rose from 61 to 75% between clocks 60 and 300. Runs of 1000 clocks with the LFSR held at its seed (`make testmode-long`, on the schematic core and again on the extraction) show the envelope settling within about 150 clocks, as a Q near 10 predicts, and then wandering by about 3 points from block to block as the dither lines up with the relay or against it. Across clocks 200 to 1000 the peak of the second half differs from the first by -2.0 to +1.7 points. So the creep was the dither's random walk, which the free-running LFSR made different in every run, and not a damping below its design value. The bench judges clocks 200 to 300 and prints that growth beside the swing. Its osc_khz counts about seven cycles there and resolves only one clock in 92, about 1.1% (456.5 or 451.6 kHz), so it cannot hold the model's frequency to 1% by itself; over clocks 200 to 1000 the same count reads 455.1 kHz at tt and 454.5 kHz at ss_cold.
+
 ## Run cost
 
 **The gate-level test logic made every loop run three times slower.** The synthesised netlist (41 cells after the synchroniser) raised the cost of a time point from about 12 ms to about 83 ms, although the logic is static in normal mode. The logic has no input from the loop (only clk, rst_n and test, which the bench drives), so its dither is fully set by the bench's stimulus.
@@ -124,7 +126,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The trim cell was set with 4.1/A where the state matrix gives 3.0/A, and the schematic's notch sat 0.01 to 0.12% high in the mean.** On the extraction the nominal notch reads +0.024% at tt, -0.031% at ss_cold, +0.004% at ss_hot and +0.026% at ff_cold (doc/records/notch-extraction.md), +0.006% in the mean, because the extracted wiring lowers the notch by about 0.03% against the schematic. The trim cell is kept as drawn. It is not rechecked by a sweep of the trim on the extraction, since that needs the layout redrawn at every step, and the mismatch mean of the 30-sample notch row is read in CI.
 
-**On the first extraction the test-mode relay swung only 20% and 31% at tt, at 446.8 kHz.** The toggled damping plate counts every capacitance on its net, and the net ran along the bus beside v2 and b1a, with 72 fF of wiring against the 61 fF of the whole damping plate. A state fit of the loop in test mode (the loop-fit deck with test high) read a damping of 0.105 against 0.048 on the schematic, and 22.5 fF from the plate to v2 put about 1.7% more capacitance across I2 in phi1. The damping capacitor now sits under its own two switches, and its net carries 7.4 fF of wiring, with under 0.5 fF to any signal. The same fit then reads a damping of 0.052 at tt. The MIM is kept at 0.88 unit, because the relay's amplitude follows the ratio of the test DAC to the damping, and the extra 9% of damping brings the I2 peak of 67 to 69% that the schematic reached over 1000 clocks (doc/records/testmode-long.md) down toward 62%.
+**On the first extraction the test-mode relay swung only 20% and 31% at tt, at 446.8 kHz.** The toggled damping plate counts every capacitance on its net, and the net ran along the bus beside v2 and b1a, with 72 fF of wiring against the 61 fF of the whole damping plate. A state fit of the loop in test mode (the loop-fit deck with test high) read a damping of 0.105 against 0.048 on the schematic, and 22.5 fF from the plate to v2 put about 1.7% more capacitance across I2 in phi1. The damping capacitor now sits under its own two switches, and its net carries 7.4 fF of wiring, with under 0.5 fF to any signal. The same fit then reads a damping of 0.052 at tt. The MIM is kept at 0.88 unit, because the relay's amplitude follows the ratio of the test DAC to the damping, and the extra 9% of damping brings the I2 peak of 67 to 69% that the schematic core reached over 1000 clocks down to 60.4% at tt and 62.2% at ss_cold on the extraction (doc/records/testmode-long.md).
 
 **The short damping net first failed DRC.** KLayout reported capm.2b_a (1.2 µm from the bottom plate to other metal 3) and Magic capm.11, because the metal 3 landing pads of the plate's via stacks sat 0.41 µm above the bottom plate. The capacitor now sits 1.35 µm below the pads and is reached by a metal 4 bar.
 
