@@ -28,7 +28,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **One notch run read 444 kHz with a pole radius of 0.991.** That run (tt, without the trim cell) missed a linear state update by 30 mV rms, against 0.05 mV for a clean run, most likely because trapezoidal ringing glitched a decision after the instant at which the fit samples y (the run was not traced further). The fit had no way to notice. The notch command now refuses a fit that misses by more than 1 mV rms, and the notch bench runs with Gear integration. The same run then read 454.4 kHz.
 
-**The settling bench gave no value at the crossing of the slow process with the high supply.** At ss, -40 C and 1.98 V, I2's down step came out 0.4096 V, over the bench's band of 0.4 V within 2%, because the switch charge of the plate switches grows with the supply and the plate levels were set for the locked corners. The steps themselves settled in 44.3 ns (I1) and 52.8 ns (I2) against 70 ns. The case stands in signoff/pending as crossed_settling_step. The same crossings were otherwise met by every block (doc/records/crossed-corners.md), apart from the slew, which misses there as at the locked slow corners.
+**The settling bench gave no value at the crossing of the slow process with the high supply.** At ss, -40 C and 1.98 V the steps came out 0.390 to 0.411 V, up to 2.9% off the bench's band of 0.4 V within 2%, because the switch charge of the plate switches grows with the supply and the plate levels are set for the locked corners. The steps themselves settled in 39.5 to 56.8 ns against 70 ns. The case stands in signoff/pending as crossed_settling_step. The same crossings were otherwise met by every block (doc/records/crossed-corners.md), apart from the slew, which misses there as at the locked slow corners.
 
 ## Clock generator
 

@@ -39,15 +39,15 @@ The whole-modulator benches (tone, testmode and loopfit) and the mismatch sigmas
 
 | Row | Limit | slow_cold_high_supply | fast_hot_low_supply | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|
-| settling | at least 0, at most 70 ns | no value, **not measured** | not run here | 36.9339 to 51.5094 ns, **met** | not run here |
-| stability | at least 60 deg | 74.2879 to 81.9785 deg, **met** | 62.1549 to 69.8241 deg, **met** | 66.4057 to 71.9591 deg, **met** | 73.8338 to 79.8446 deg, **met** |
+| settling | at least 0, at most 70 ns | no value, **not measured** | not run here | 37.8686 to 47.7125 ns, **met** | not run here |
+| stability | at least 60 deg | 74.4156 to 77.2621 deg, **met** | 64.9481 to 72.9983 deg, **met** | 69.122 to 74.6951 deg, **met** | 69.7424 to 71.5621 deg, **met** |
 | opamp_gain | at least 60 dB | 80.21233 dB, **met** | 67.93346 dB, **met** | 63.7093 dB, **met** | 79.99174 dB, **met** |
 | opamp_supply | at least 0, at most 150 uA | 130.0401 uA, **met** | 131.14 uA, **met** | 128.2306 uA, **met** | 131.3139 uA, **met** |
 | opamp_tail_headroom | at least 100 mV | 195.3816 mV, **met** | 284.7294 mV, **met** | 193.4709 mV, **met** | 219.6773 mV, **met** |
 | bias_branches | at least 0, at most 5 % | 1.378156 %, **met** | 0.8736471 %, **met** | 0.02238207 %, **met** | 1.825641 %, **met** |
-| opamp_phase_margin_ss | at least 64 deg | 74.2879 to 81.9785 deg, **met** | 62.1549 to 69.8241 deg, not held here | 66.4057 to 71.9591 deg, **met** | 73.8338 to 79.8446 deg, not held here |
-| opamp_loop_bandwidth | at least 22 MHz | 33.8387 to 43.7117 MHz, **met** | 23.778 to 27.4436 MHz, not held here | 28.4192 to 34.2644 MHz, **met** | 37.021 to 49.7669 MHz, not held here |
-| opamp_slew | at least 30 V/us | no value, **not measured** | not run here | 28.1387 to 42.5102 V/us, **missed** | not run here |
+| opamp_phase_margin_ss | at least 64 deg | 74.4156 to 77.2621 deg, **met** | 64.9481 to 72.9983 deg, not held here | 69.122 to 74.6951 deg, **met** | 69.7424 to 71.5621 deg, not held here |
+| opamp_loop_bandwidth | at least 22 MHz | 38.4253 to 54.3188 MHz, **met** | 24.6431 to 28.8318 MHz, not held here | 29.5998 to 36.5436 MHz, **met** | 43.0084 to 63.5505 MHz, not held here |
+| opamp_slew | at least 30 V/us | no value, **not measured** | not run here | 27.8712 to 45.3503 V/us, **missed** | not run here |
 
 ## resonator_core
 
@@ -72,7 +72,7 @@ These rows were missed or gave no value:
 
 - settling at slow_cold_high_supply: no value, not measured
 - opamp_slew at slow_cold_high_supply: no value, not measured
-- opamp_slew at slow_passives_low: 28.1387 to 42.5102 V/us, missed
+- opamp_slew at slow_passives_low: 27.8712 to 45.3503 V/us, missed
 
 ## Run times
 
@@ -80,41 +80,41 @@ Two runs shared the machine at a time, with other simulations beside them, so th
 
 | Bench | Crossing | Wall | CPU | Load average at the end |
 |---|---|---|---|---|
-| clocks | slow_cold_high_supply | 10 s | 10 s | 6.10 7.23 6.84 |
-| clocks | fast_hot_low_supply | 10 s | 10 s | 6.10 7.23 6.84 |
-| clocks | slow_passives_low | 10 s | 10 s | 6.08 7.19 6.83 |
-| clocks | fast_passives_high | 10 s | 11 s | 6.08 7.19 6.83 |
-| comparator | slow_cold_high_supply | 34 s | 34 s | 6.04 7.06 6.80 |
-| comparator | fast_hot_low_supply | 31 s | 31 s | 6.13 7.10 6.81 |
-| comparator | slow_passives_low | 31 s | 31 s | 5.63 6.86 6.74 |
-| comparator | fast_passives_high | 33 s | 33 s | 5.50 6.81 6.73 |
-| comparator_offset | slow_cold_high_supply | 28 s | 28 s | 5.80 6.80 6.72 |
-| comparator_offset | fast_hot_low_supply | 23 s | 23 s | 5.80 6.80 6.72 |
-| comparator_offset | slow_passives_low | 25 s | 23 s | 7.37 7.09 6.82 |
-| comparator_offset | fast_passives_high | 30 s | 28 s | 7.50 7.12 6.83 |
-| dac | slow_cold_high_supply | 14 s | 14 s | 7.72 7.18 6.86 |
-| dac | fast_hot_low_supply | 15 s | 15 s | 7.66 7.18 6.86 |
-| dac | slow_passives_low | 15 s | 15 s | 7.56 7.17 6.86 |
-| dac | fast_passives_high | 15 s | 16 s | 7.52 7.17 6.86 |
-| opamp_dc | slow_cold_high_supply | 2 s | 3 s | 7.56 7.17 6.86 |
-| opamp_dc | fast_hot_low_supply | 2 s | 3 s | 7.52 7.17 6.86 |
-| opamp_dc | slow_passives_low | 2 s | 3 s | 7.52 7.17 6.86 |
-| opamp_dc | fast_passives_high | 2 s | 2 s | 7.52 7.17 6.86 |
-| stability | slow_cold_high_supply | 5 s | 5 s | 8.12 7.30 6.90 |
-| stability | fast_hot_low_supply | 6 s | 7 s | 8.03 7.29 6.91 |
-| stability | slow_passives_low | 6 s | 6 s | 8.03 7.29 6.91 |
-| stability | fast_passives_high | 6 s | 7 s | 7.94 7.29 6.91 |
-| settling | slow_cold_high_supply | 45 s | 45 s | 7.48 7.25 6.91 |
-| settling | slow_passives_low | 50 s | 50 s | 7.41 7.24 6.91 |
-| switch_ron | slow_cold_high_supply | 1 s | 2 s | 7.44 7.25 6.91 |
-| switch_ron | fast_hot_low_supply | 1 s | 2 s | 7.44 7.25 6.91 |
-| switch_ron | slow_passives_low | 1 s | 2 s | 7.44 7.25 6.91 |
-| switch_ron | fast_passives_high | 1 s | 1 s | 7.44 7.25 6.91 |
-| notch | slow_cold_high_supply | 6 s | 6 s | 7.38 7.24 6.91 |
-| notch | fast_hot_low_supply | 16 s | 17 s | 7.32 7.23 6.91 |
-| notch | slow_passives_low | 7 s | 7 s | 7.35 7.23 6.91 |
-| notch | fast_passives_high | 17 s | 17 s | 7.27 7.22 6.92 |
-| lfsr | slow_cold_high_supply | 134 s | 134 s | 7.03 7.14 6.93 |
-| lfsr | fast_hot_low_supply | 119 s | 119 s | 7.03 7.14 6.93 |
-| lfsr | slow_passives_low | 125 s | 125 s | 7.02 7.10 6.94 |
-| lfsr | fast_passives_high | 253 s | 253 s | 6.10 6.69 6.81 |
+| clocks | slow_cold_high_supply | 10 s | 10 s | 1.88 3.34 4.28 |
+| clocks | fast_hot_low_supply | 8 s | 8 s | 1.88 3.34 4.28 |
+| clocks | slow_passives_low | 10 s | 10 s | 1.97 3.31 4.26 |
+| clocks | fast_passives_high | 9 s | 10 s | 1.97 3.31 4.26 |
+| comparator | slow_cold_high_supply | 30 s | 31 s | 2.88 3.38 4.26 |
+| comparator | fast_hot_low_supply | 29 s | 29 s | 2.88 3.38 4.26 |
+| comparator | slow_passives_low | 34 s | 32 s | 5.74 4.03 4.45 |
+| comparator | fast_passives_high | 41 s | 35 s | 6.39 4.23 4.51 |
+| comparator_offset | slow_cold_high_supply | 43 s | 30 s | 7.99 4.87 4.71 |
+| comparator_offset | fast_hot_low_supply | 35 s | 27 s | 7.99 4.87 4.71 |
+| comparator_offset | slow_passives_low | 35 s | 25 s | 8.80 5.42 4.90 |
+| comparator_offset | fast_passives_high | 40 s | 29 s | 8.90 5.50 4.93 |
+| dac | slow_cold_high_supply | 26 s | 22 s | 9.22 5.79 5.04 |
+| dac | fast_hot_low_supply | 25 s | 21 s | 9.29 5.86 5.07 |
+| dac | slow_passives_low | 29 s | 21 s | 9.59 6.21 5.20 |
+| dac | fast_passives_high | 27 s | 22 s | 9.63 6.27 5.23 |
+| opamp_dc | slow_cold_high_supply | 3 s | 2 s | 9.59 6.21 5.20 |
+| opamp_dc | fast_hot_low_supply | 3 s | 3 s | 9.63 6.27 5.23 |
+| opamp_dc | slow_passives_low | 3 s | 2 s | 9.63 6.27 5.23 |
+| opamp_dc | fast_passives_high | 3 s | 3 s | 9.82 6.37 5.27 |
+| stability | slow_cold_high_supply | 7 s | 6 s | 9.83 6.43 5.29 |
+| stability | fast_hot_low_supply | 9 s | 8 s | 9.83 6.43 5.29 |
+| stability | slow_passives_low | 11 s | 7 s | 9.94 6.56 5.35 |
+| stability | fast_passives_high | 11 s | 8 s | 9.94 6.62 5.37 |
+| settling | slow_cold_high_supply | 81 s | 68 s | 10.07 7.40 5.75 |
+| settling | slow_passives_low | 80 s | 68 s | 10.07 7.40 5.75 |
+| switch_ron | slow_cold_high_supply | 2 s | 2 s | 10.07 7.40 5.75 |
+| switch_ron | fast_hot_low_supply | 3 s | 2 s | 10.07 7.45 5.77 |
+| switch_ron | slow_passives_low | 2 s | 2 s | 10.07 7.45 5.77 |
+| switch_ron | fast_passives_high | 2 s | 2 s | 10.07 7.45 5.77 |
+| notch | slow_cold_high_supply | 8 s | 7 s | 10.06 7.53 5.82 |
+| notch | fast_hot_low_supply | 26 s | 20 s | 10.04 7.65 5.88 |
+| notch | slow_passives_low | 10 s | 8 s | 10.05 7.61 5.86 |
+| notch | fast_passives_high | 21 s | 17 s | 10.11 7.78 5.96 |
+| lfsr | slow_cold_high_supply | 186 s | 146 s | 10.36 8.89 6.70 |
+| lfsr | fast_hot_low_supply | 122 s | 104 s | 10.38 8.60 6.48 |
+| lfsr | slow_passives_low | 194 s | 152 s | 10.16 9.35 7.18 |
+| lfsr | fast_passives_high | 359 s | 303 s | 9.08 9.22 7.59 |
