@@ -15,7 +15,7 @@ Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_
  vin -->+--------------------------------------------+                  |
  1 kohm |  resonator_core (every SC capacitor/switch) |                  |
         |   I1: b 9, a1 7, k1 7, dither 0.15 / Ci 20.92|                  |
-        |   I2: k2 14, a2 6, test 0.37, damping 1 / 21 |                  |
+        |   I2: k2 14, a2 6, test 0.40, damp 0.88 / 21 |                  |
         +---+---------------------------+------------+                  |
          vg1|  v1                    vg2|  v2                           |
         +---v---+                   +---v---+       +------------+      |
@@ -42,54 +42,62 @@ Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_
 
 ## Results
 
-The table below is `spec/table.md` of the `signoff run signoff/modulator.toml` that `.ci/run` made on a clean clone of commit 0eb4b1c, on the 8-core development machine, which ended SIGNOFF OPEN. Every measured figure comes from the transistor schematic: the status says "met on the schematic" or "missed on the schematic". No figure comes from the model or from an extracted layout yet, because neither exists. Those rows read "not measured" and stand in signoff/pending, as does notch_method_check, which misses at ff_cold.
+The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` made on a clean clone of commit 9a25e8d, with ../shared beside it, on the 8-core development machine. signoff/modulator.toml ended SIGNOFF OPEN and signoff/resonator_core.toml SIGNOFF PASS. In the modulator's configuration the resonator core is simulated from its extraction and every other block from its schematic, so signoff marks every figure of a bench that holds an undrawn block "on the schematic". The last column says what each figure was simulated on. The model, the counter and its flow are not built, so their rows read "not measured" and stand in signoff/pending, as do the loop-fit check, the fit's standard error and the slew, which miss on the extracted core.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
+|---|---|---|---|---|---|---|---|---|
+| In-band SNDR, 445 to 465 kHz, -6 dBFS tone, 65536 samples (model) | at least 50 |  | dB |  |  |  | not measured |  |
+| In-band SNDR in 30 of 30 mismatch samples, slow, 1.62 V, -40 and 85 C (model) | at least 50 |  | dB |  |  |  | not measured |  |
+| Model tone amplitude against the whole circuit with the extracted core, absolute difference | at least 0, at most 0.5 |  | dB |  |  |  | not measured |  |
+| Notch error against 455 kHz, from the extracted core's resonator coefficients, every corner and mismatch sample | at least 0, at most 1 | 0.00079305 | % | ss_hot sample 20 | 0.00079305 | 0.087117 | met on the schematic | extracted core, other blocks from schematics |
+| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 60.73 | ns | ss_hot | 54.304 | 60.73 | met on the schematic | extracted core, other blocks from schematics |
+| Notch read through the test code and the datasheet's fixed linear mapping, error against the notch, every corner and mismatch sample (model) | at least 0, at most 0.5 |  | % |  |  |  | not measured |  |
+| Power from every supply, reference and bias port at typical, 1.8 V, 27 C (transistors) | at least 0, at most 3.2 | 0.61166 | mW | tt | 0.61166 | 0.61166 | met on the schematic | extracted core, other blocks from schematics |
+| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, at typical | at least -7, at most -5 | -6.0201 | dBFS | tt | -6.0201 | -6.0201 | met on the schematic | extracted core, other blocks from schematics |
+| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, every corner | at least -7, at most -5 | -6.0466 | dBFS | ss_hot | -6.0466 | -6.003 | met on the schematic | extracted core, other blocks from schematics |
+| Settled test-mode oscillation amplitude of each integrator, share of its design swing (transistors) | at least 30, at most 70 | 36.876 | % | ff_cold | 36.876 | 58.079 | met on the schematic | extracted core, other blocks from schematics |
+| Phase margin of each op-amp in its integrating-phase feedback network, with its real load | at least 60 | 65.25 | deg | ff_cold | 65.25 | 86.795 | met on the schematic | extracted core, other blocks from schematics |
+| Failures of the counter's self-checking bench around the model | at least 0, at most 0 |  |  |  |  |  | not measured |  |
+| Outputs left unknown after reset in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |  |
+| Worst setup slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Worst hold slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Routing, DRC and electrical violations of the routed counter | at least 0, at most 0 |  |  |  |  |  | not measured |  |
+| In-band SNDR, stretch (model) | at least 54 |  | dB |  |  |  | not measured (stretch) |  |
+| Notch error, stretch (extracted) | at least 0, at most 0.5 | 0.00079305 | % | ss_hot sample 20 | 0.00079305 | 0.087117 | met on the schematic (stretch) | extracted core, other blocks from schematics |
+| Notch from the resonator coefficients against the full-loop state fit on the same mismatch draw, absolute difference | at least 0, at most 0.05 | 0.1917 | % | tt sample 2 | 0.019733 | 0.1917 | missed on the schematic | extracted core, other blocks from schematics |
+| Standard error of the full-loop fit's notch, from the misfit of its state updates | at least 0, at most 0.05 | 0.11182 | % | tt sample 2 | 0.044146 | 0.11182 | missed on the schematic | extracted core, other blocks from schematics |
+| On-resistance of a 6/12 um lvt branch-plate switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 2 | 1.7043 | kohm | ss_cold | 0.39401 | 1.7043 | met | schematic |
+| On-resistance of a 12/24 um lvt shared plate-b switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 1 | 0.84467 | kohm | ss_cold | 0.19709 | 0.84467 | met | schematic |
+| Time constant of the 14-unit k2 branch at cap high through its plate and shared switches (schematic) | at least 0, at most 2.5 | 2.1876 | ns | ss_cold | 0.50729 | 2.1876 | met | schematic |
+| Non-overlap from the fall of each late phase to the rise of the other early phase, 0.3 pF on every phase | at least 3, at most 8 | 3.5635 | ns | ff_cold | 3.5635 | 7.1764 | met on the schematic | schematic |
+| Fall of phi1d and phi2d after phi1 and phi2 | at least 1.5, at most 3 | 1.674 | ns | ff_cold | 1.674 | 2.821 | met on the schematic | schematic |
+| Comparator decision time for 1 mV, latch rise to y at mid-rail, with the DAC, test-logic and pin loads | at least 0, at most 5 | 1.2514 | ns | ff_cold | 1.2514 | 2.4432 | met on the schematic | schematic |
+| Comparator kickback on x2 (2 kohm, 1 pF) and vcm, 10 ns after each latch edge | at least 0, at most 1 | 0 | mV | tt | 0 | 0.2681 | met on the schematic | schematic |
+| Comparator input-referred offset, sigma over 30 mismatch samples | at most 2.5 | 1.8552 | mV | tt, sigma of 30 samples | 1.8552 | 1.8552 | met on the schematic | schematic |
+| Comparator offset without mismatch, from the kickback and charge injection of the real source impedances | at least -1, at most 1 | 0.12475 | mV | ff_cold | -0.12405 | 0.12475 | met on the schematic | schematic |
+| DAC plate settling to 0.05% of the 0.4 V step within its phase, I1 (7 units) and I2 (6 units) plates | at least 0, at most 60 | 3.684 | ns | ff_cold | 3.684 | 12.18 | met on the schematic | schematic |
+| Time steps with the vrefp and vrefn selections of dac1 and dac2 both on | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
+| Input offset of the op-amp with its bias tree, 30 mismatch samples (schematic) | at most 0.8 | 0.72432 | mV | tt, sigma of 30 samples | 0.72432 | 0.72432 | met on the schematic | schematic |
+| Open-loop dc gain of the op-amp, least of 0.5, 0.9 and 1.3 V output (schematic) | at least 60 | 63.709 | dB | ss_cold | 63.709 | 79.992 | met on the schematic | schematic |
+| Idle current of one op-amp from vdd, from a transient (schematic) | at least 0, at most 150 | 131.31 | uA | ff_cold | 128.23 | 131.31 | met on the schematic | schematic |
+| Voltage across the op-amp's tail device with the inputs at vcm (schematic) | at least 100 | 193.47 | mV | ss_cold | 193.47 | 260.32 | met on the schematic | schematic |
+| Largest error of the bias tree's two 10 uA outputs into the op-amps (schematic) | at least 0, at most 5 | 0.022382 | % | ss_cold | 0.022382 | 1.8256 | met on the schematic | schematic |
+| Phase margin of each op-amp in its integrating-phase network at the slow corners, the settling budget's own bar (schematic) | at least 64 | 78.712 | deg | ss_hot | 78.712 | 86.795 | met on the schematic | extracted core, other blocks from schematics |
+| Unity-gain frequency of each op-amp's integrating-phase loop at the slow corners (schematic) | at least 22 | 23.266 | MHz | ss_hot | 23.266 | 49.85 | met on the schematic | extracted core, other blocks from schematics |
+| Steepest output slope of each integrator in its 0.4 V settling step (schematic) | at least 30 | 21.306 | V/us | ss_hot | 21.306 | 52.92 | missed on the schematic | extracted core, other blocks from schematics |
+| Clocks where the transistor-level dither differs from the RTL's LFSR sequence, 40 clocks after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
+| Clock-to-dither delay of the kit's cells against the figures the loop benches' dither source replays | at least 0, at most 0.05 | 2.4873e-05 | ns | tt | 2.4873e-05 | 2.4873e-05 | met on the schematic | schematic |
+| Failures of the self-checking RTL bench: test-mode entry and exit at 18 phases of the clock, from the held seed and from an all-zero register, and upsets to zero in test mode | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+
+The drawn core alone, with the op-amps, bias tree and clock generator around it from their schematics:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band SNDR, 445 to 465 kHz, -6 dBFS tone, 65536 samples (model) | at least 50 |  | dB |  |  |  | not measured |
-| In-band SNDR in 30 of 30 mismatch samples, slow, 1.62 V, -40 and 85 C (model) | at least 50 |  | dB |  |  |  | not measured |
-| Model tone amplitude against the whole circuit with the extracted core, absolute difference | at least 0, at most 0.5 |  | dB |  |  |  | not measured |
-| Notch error against 455 kHz, from the extracted core's resonator coefficients, every corner and mismatch sample | at least 0, at most 1 | 0.00097521 | % | ss_hot sample 23 | 0.00097521 | 0.10967 | met on the schematic |
-| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 55.208 | ns | ss_hot | 47.505 | 55.208 | met on the schematic |
-| Notch read through the test code and the datasheet's fixed linear mapping, error against the notch, every corner and mismatch sample (model) | at least 0, at most 0.5 |  | % |  |  |  | not measured |
-| Power from every supply, reference and bias port at typical, 1.8 V, 27 C (transistors) | at least 0, at most 3.2 | 0.59726 | mW | tt | 0.59726 | 0.59726 | met on the schematic |
-| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, at typical | at least -7, at most -5 | -6.0364 | dBFS | tt | -6.0364 | -6.0364 | met on the schematic |
-| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, every corner | at least -7, at most -5 | -6.0364 | dBFS | tt | -6.0364 | -6.0106 | met on the schematic |
-| Settled test-mode oscillation amplitude of each integrator, share of its design swing (transistors) | at least 30, at most 70 | 63.652 | % | ss_cold | 39.416 | 63.652 | met on the schematic |
-| Phase margin of each op-amp in its integrating-phase feedback network, with its real load | at least 60 | 68.251 | deg | ff_cold | 68.251 | 90.631 | met on the schematic |
-| Failures of the counter's self-checking bench around the model | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Outputs left unknown after reset in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and electrical violations of the routed counter | at least 0, at most 0 |  |  |  |  |  | not measured |
-| In-band SNDR, stretch (model) | at least 54 |  | dB |  |  |  | not measured (stretch) |
-| Notch error, stretch (extracted) | at least 0, at most 0.5 | 0.00097521 | % | ss_hot sample 23 | 0.00097521 | 0.10967 | met on the schematic (stretch) |
-| Notch from the resonator coefficients against the full-loop state fit on the same mismatch draw, absolute difference | at least 0, at most 0.05 | 0.056155 | % | ff_cold sample 1 | 0.0054444 | 0.056155 | missed on the schematic |
-| On-resistance of a 6/12 um lvt branch-plate switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 2 | 1.7043 | kohm | ss_cold | 0.39401 | 1.7043 | met |
-| On-resistance of a 12/24 um lvt shared plate-b switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 1 | 0.84467 | kohm | ss_cold | 0.19709 | 0.84467 | met |
-| Time constant of the 14-unit k2 branch at cap high through its plate and shared switches (schematic) | at least 0, at most 2.5 | 2.1876 | ns | ss_cold | 0.50729 | 2.1876 | met |
-| Non-overlap from the fall of each late phase to the rise of the other early phase, 0.3 pF on every phase | at least 3, at most 8 | 3.5635 | ns | ff_cold | 3.5635 | 7.1764 | met on the schematic |
-| Fall of phi1d and phi2d after phi1 and phi2 | at least 1.5, at most 3 | 1.674 | ns | ff_cold | 1.674 | 2.821 | met on the schematic |
-| Comparator decision time for 1 mV, latch rise to y at mid-rail, with the DAC, test-logic and pin loads | at least 0, at most 5 | 1.2514 | ns | ff_cold | 1.2514 | 2.4432 | met on the schematic |
-| Comparator kickback on x2 (2 kohm, 1 pF) and vcm, 10 ns after each latch edge | at least 0, at most 1 | 0 | mV | tt | 0 | 0.2681 | met on the schematic |
-| Comparator input-referred offset, sigma over 30 mismatch samples | at most 2.5 | 1.8552 | mV | tt, sigma of 30 samples | 1.8552 | 1.8552 | met on the schematic |
-| Comparator offset without mismatch, from the kickback and charge injection of the real source impedances | at least -1, at most 1 | 0.12475 | mV | ff_cold | -0.12405 | 0.12475 | met on the schematic |
-| DAC plate settling to 0.05% of the 0.4 V step within its phase, I1 (7 units) and I2 (6 units) plates | at least 0, at most 60 | 3.684 | ns | ff_cold | 3.684 | 12.18 | met on the schematic |
-| Time steps with the vrefp and vrefn selections of dac1 and dac2 both on | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Input offset of the op-amp with its bias tree, 30 mismatch samples (schematic) | at most 0.8 | 0.72432 | mV | tt, sigma of 30 samples | 0.72432 | 0.72432 | met on the schematic |
-| Open-loop dc gain of the op-amp, least of 0.5, 0.9 and 1.3 V output (schematic) | at least 60 | 63.709 | dB | ss_cold | 63.709 | 79.992 | met on the schematic |
-| Idle current of one op-amp from vdd, from a transient (schematic) | at least 0, at most 150 | 131.31 | uA | ff_cold | 128.23 | 131.31 | met on the schematic |
-| Voltage across the op-amp's tail device with the inputs at vcm (schematic) | at least 100 | 193.47 | mV | ss_cold | 193.47 | 260.32 | met on the schematic |
-| Largest error of the bias tree's two 10 uA outputs into the op-amps (schematic) | at least 0, at most 5 | 0.022382 | % | ss_cold | 0.022382 | 1.8256 | met on the schematic |
-| Phase margin of each op-amp in its integrating-phase network at the slow corners, the settling budget's own bar (schematic) | at least 64 | 80.203 | deg | ss_hot | 80.203 | 90.631 | met on the schematic |
-| Unity-gain frequency of each op-amp's integrating-phase loop at the slow corners (schematic) | at least 22 | 25.119 | MHz | ss_hot | 25.119 | 50.697 | met on the schematic |
-| Steepest output slope of each integrator in its 0.4 V settling step (schematic) | at least 30 | 35.238 | V/us | tt | 35.238 | 73.36 | met on the schematic |
-| Clocks where the transistor-level dither differs from the RTL's LFSR sequence, 40 clocks after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Failures of the self-checking RTL bench: test-mode entry and exit at 18 phases of the clock, from the held seed and from an all-zero register, and upsets to zero in test mode | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
+| Notch error against 455 kHz, from the resonator coefficients of the extracted core in its loop (extracted) | at least 0, at most 1 | 0.0034524 | % | ss_hot | 0.0034524 | 0.031385 | met |
 
-The test-mode runs read an oscillation of 456.52 kHz at every corner. Power is 0.60 mW at tt against 3.2 mW. It no longer counts the test logic's leakage, because the loop benches drive the dither from the RTL run.
+Over clocks 200 to 300 the test-mode runs read an oscillation of 456.5 kHz at every corner, which is that count's resolution of one clock in 92 (doc/design_notes.md); over clocks 200 to 1000 it reads 455.1 kHz at tt and 454.5 kHz at ss_cold (doc/records/testmode-long.md). Power is 0.61 mW at tt against 3.2 mW.
 
-That CI run took 61 minutes and 461 core-minutes of bench time on 8 cores, but the machine also carried four reference runs of `make method-check` throughout (load average 12 to 14), so these times are upper bounds of the times on an idle machine. A tone run took up to 59 minutes and a test-mode run up to 37 minutes there. Measured one after the other at tt with `make run-times` (doc/records/run-times.md, load average 7 to 15), a tone run took 1425 s of CPU, a test-mode run 967 s and a notch sample 7 s. So the tone and test-mode runs stand over their 15- and 10-minute bounds of the run budget as far as these runs show (no run on an idle core was made), and the block benches take about 21 core-minutes against 10. These misses stand in signoff/pending (run_budget).
+That CI run took 36 minutes of wall time and 273 core-minutes of bench time on 8 cores, over the run budget's 260 core-minutes. For its first 15 minutes the machine also carried `make crossed-corners` (two runs at a time). A tone run took up to 33 minutes and a test-mode run up to 20 minutes there. Measured one after the other at tt with `make run-times` (doc/records/run-times.md, load average 4 to 6), a tone run took 1458 s of CPU, a test-mode run 991 s and a notch sample 5 s. So the tone and test-mode runs stand over their 15- and 10-minute bounds of the run budget, and these misses stand in signoff/pending (run_budget).
 
 ## The drawn core
 
@@ -106,7 +114,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make sim     # the whole modulator on transistors at typical, prints the tone amplitude
     make test    # the test command that CI calls: builds the netlists and runs pytest
 
-`make sim` runs the tone bench alone at tt, which took 1425 s of CPU (28 minutes of wall time on a shared machine). `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/. It prints every bench's run count, longest and summed run time (start to end, killed runs included), the summed core-minutes, signoff/pending and its own wall time.
+`make sim` runs the tone bench alone at tt, which took 1458 s of CPU (24 minutes of wall time on a shared machine). `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/. It prints every bench's run count, longest and summed run time (start to end, killed runs included), the summed core-minutes, signoff/pending and its own wall time.
 
 Longer runs are make targets whose results are recorded in doc/records, each file naming the command that made it:
 
