@@ -94,10 +94,11 @@ the case stands in ``signoff/pending``.
      - ``.ci/run`` prints its wall time and the time of each bench
      - run; missed, pending as run_budget. The loop benches now take the test
        logic's dither from its RTL run ahead of the analog run, and the notch
-       comes from the core's coefficients in 7 to 16 s a sample. On a shared
-       machine a tone run at tt took 1425 s of CPU and a test-mode run 967 s,
-       over their 15- and 10-minute bounds, and the clean-clone CI took 61
-       minutes with reference runs beside it (see design_notes.md, Run cost)
+       comes from the core's coefficients in 5 to 31 s a sample. On the
+       extracted core a tone run at tt took 1458 s of CPU and a test-mode run
+       991 s, over their 15- and 10-minute bounds, and the clean-clone CI took
+       36 minutes and 273 core-minutes against 260 (see design_notes.md, Run
+       cost)
    * - R8
      - With a 22-unit I1, b and a1 are 4.5% low and the signal transfer drops.
      - minor
