@@ -18,8 +18,11 @@ all: netlists
 # everything the configurations read that is built, the core's GDS included
 netlists: build/spice/test_logic.spice build/dither/normal.inc build/dither/testmode.inc build/layout/resonator_core.gds
 
+# resonator core layout, under a second; $(PYTHON_EXE) has klayout.db
+DRAW = $(PYTHON_EXE) layout/resonator_core.py --out build/layout/resonator_core.gds
+
 build/layout/resonator_core.gds: layout/resonator_core.py
-	$(PYTHON_EXE) layout/resonator_core.py --out $@
+	$(DRAW)
 
 build/synth/test_logic.json: rtl/test_logic.sv flow/synth.tcl
 	mkdir -p build/synth
@@ -39,12 +42,12 @@ build/dither/normal.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_p
 build/dither/testmode.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py benches/ports.inc
 	$(DITHER) --test-ns 0 --stop-ns 184000 --out $@
 
-# resonator core layout, redrawn on every call (under a second); $(PYTHON_EXE) has klayout.db
+# the core redrawn on every call, and its array picture
 layout:
-	$(PYTHON_EXE) layout/resonator_core.py --out build/layout/resonator_core.gds
+	$(DRAW)
 
 array-png:
-	$(PYTHON_EXE) layout/resonator_core.py --out build/layout/resonator_core.gds --png doc/resonator_core_array.png
+	$(DRAW) --png doc/resonator_core_array.png
 
 # Icarus reset check of the RTL
 reset-test:
