@@ -97,8 +97,8 @@ the case stands in ``signoff/pending``.
        comes from the core's coefficients in 5 to 31 s a sample. On the
        extracted core a tone run at tt took 1458 s of CPU and a test-mode run
        991 s, over their 15- and 10-minute bounds, and the clean-clone CI took
-       36 minutes and 273 core-minutes against 260 (see design_notes.md, Run
-       cost)
+       23 minutes and 167 core-minutes against 260 with the machine to itself
+       (see design_notes.md, Run cost)
    * - R8
      - With a 22-unit I1, b and a1 are 4.5% low and the signal transfer drops.
      - minor
