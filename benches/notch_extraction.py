@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Notch of the resonator core's schematic against its extraction, nominal, at every corner."""
 
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from variant import ROOT, printed
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 PLAN_BUDGET_PCT = 0.1
 
@@ -16,11 +16,11 @@ def notch_khz(corner, schematic, out):
     command = ["signoff", "sim", "signoff/modulator.toml", "notch", "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(out / (corner + "_schematic" * schematic))] + ["--schematic"] * schematic
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    line = re.search(rf"^notch {corner}: .*\bnotch_khz=([-+0-9.eE]+)", done.stdout, re.MULTILINE)
-    if done.returncode != 0 or not line:
+    value = printed(done.stdout, "notch", corner, "notch_khz")
+    if done.returncode != 0 or not value:
         raise SystemExit(f"notch_extraction: the {'schematic' if schematic else 'extracted'} run at {corner} "
                          f"printed no notch_khz:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return float(line.group(1))
+    return value[0]
 
 
 def main():

@@ -13,10 +13,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sable_notch.ports import clock  # noqa: E402
 from sable_notch.waveform import WaveformError, read  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CLOCK_HZ = 6e6
+CLOCK_HZ = 1 / clock(ROOT / "benches" / "ports.inc")[0]
 CLOCKS = 1000
 BLOCK = 30
 TRAN = re.compile(r"^\.tran (\S+) (\S+)$", re.MULTILINE)
