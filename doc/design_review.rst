@@ -213,9 +213,10 @@ the case stands in ``signoff/pending``.
      - The notch bench reads the charge from every plate net into each virtual
        ground by AC runs with the phases held as in each phase.
      - known-answer test (5 fF gives +0.0759%); ``notch_method_check`` row
-     - run; on the extracted core the row misses by about 0.1% at tt, a term
-       of the couplings at the virtual grounds that the coefficients do not
-       see, and stands in ``signoff/pending``
+     - run; on the extracted core the loop fit now takes the previous
+       decision, which I2's DAC plate couples into I1, and the damping gate
+       node is held at vcm in normal mode, so the row reads 0.0002 to 0.023%
+       at the four corners
    * - D2
      - One dc gain at vcm stands in for the op-amp where the states swing to
        +-0.37 V, which halves the finite-gain shift at the slow corners.
@@ -233,7 +234,7 @@ the case stands in ``signoff/pending``.
        compares the mismatch draws of seven devices outside the core in both
        decks (the extraction renumbers the core's own devices).
      - ``notch_method_check``, 8 runs
-     - run; pending as above
+     - run
    * - D4
      - Without a loop run per sample, the model loses the constant switch
        charge, about 6 mV at x2 and 40% of the offset budget.

@@ -88,6 +88,7 @@ SWITCHES = [
     ("s2dv", "v2", "dmp", "phi2d", "phi2db", 1, 2),
     ("s2dg", "dmpg", "dmp", "phi1", "phi1b", 1, 2),
     ("s2dt", "dmpg", "vg2", "test", "testb", 2, 4),
+    ("s2dc", "vcm", "dmpg", "testb", "test", 1, 2),
     ("s2ng", "vg2", "n2", "phi1", "phi1b", 12, 24),
     ("s2nc", "vcm", "n2", "phi2", "phi2b", 12, 24),
 ]

@@ -99,7 +99,10 @@ def main(argv=None):
     simulate(LOOP_DECK, "loop", header, netlist, folder)
     compared = compare_draws(read_draws(folder / "draws.txt"), measured_draws)
 
-    fit, fitted = fitted_notch(folder / "notch.txt", args.first_s, args.samples, args.clock_hz, args.threshold)
+    # The drawn core couples I2's DAC plate, which holds the previous decision's reference at the end of
+    # phi1, to I1's shared plate and virtual ground (about 0.24 fF), so the loop update carries y[k-1] too.
+    fit, fitted = fitted_notch(folder / "notch.txt", args.first_s, args.samples, args.clock_hz, args.threshold,
+                               previous=True)
     measured = coefficients.read(folder / "coefficients.txt").notch(args.clock_hz)
     difference = 100 * (measured.frequency_hz / fitted.frequency_hz - 1)
 
@@ -113,6 +116,8 @@ def main(argv=None):
     print_figure("fit_drift_i1_mv", drift[0] * 1e3)
     print_figure("fit_drift_i2_mv", drift[1] * 1e3)
     print_figure("fit_offset_at_x2_mv", drift[0] / fit.matrix[0, 1] * 1e3)
+    print_figure("fit_previous_decision_i1_mv", fit.previous_feedback[0] * 1e3)
+    print_figure("fit_previous_decision_i2_mv", fit.previous_feedback[1] * 1e3)
     print_figure("coefficient_notch_khz", measured.frequency_hz / 1e3)
     print_figure("signed_difference_pct", difference)
     print_figure("difference_pct", abs(difference))

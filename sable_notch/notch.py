@@ -181,6 +181,8 @@ class Fit:
     residual: float
     # covariance of the matrix entries, [i, j, k, l] between M[i, j] and M[k, l]
     covariance: np.ndarray
+    # B', the charge of the decision one clock back
+    previous_feedback: np.ndarray
 
     def drift(self, vcm):
         """Change of each state in one clock with both at vcm and the DAC at its midpoint (y = 0)."""
@@ -201,9 +203,10 @@ class Fit:
         return 100 * np.sqrt(variance) / centre
 
 
-def fit_states(x1, x2, y):
+def fit_states(x1, x2, y, previous=False):
     """Least squares of x[k+1] = M x[k] + B y[k] + c over the sampled sequence.
 
+    With previous, the update also takes B' y[k-1], and the first state only starts the sequence.
     y may hold one decision fewer than there are states, since the last one is not used.
     """
     states = np.column_stack([np.asarray(x1, dtype=float), np.asarray(x2, dtype=float)])
@@ -211,14 +214,19 @@ def fit_states(x1, x2, y):
     steps = states.shape[0] - 1
     if y.size not in (steps, steps + 1):
         raise NotchError(f"{states.shape[0]} states against {y.size} decisions")
-    if steps < 8:
-        raise NotchError(f"{steps} steps are too few to fit four unknowns per state")
+    first = 1 if previous else 0
+    unknowns = 5 if previous else 4
+    if steps - first < 2 * unknowns:
+        raise NotchError(f"{steps - first} steps are too few to fit {unknowns} unknowns per state")
 
     # Centre the states first, so that vcm does not crowd the constant column.
     centre = states.mean(axis=0)
     moved = states - centre
-    regressors = np.column_stack([moved[:-1], y[:steps], np.ones(steps)])
-    targets = moved[1:]
+    columns = [moved[first:-1], y[first:steps]]
+    if previous:
+        columns.append(y[:steps - 1])
+    regressors = np.column_stack(columns + [np.ones(steps - first)])
+    targets = moved[first + 1:]
     norms = np.linalg.norm(regressors, axis=0)
     if np.any(norms == 0):
         raise NotchError("a state never moves, so the fit is singular")
@@ -233,13 +241,14 @@ def fit_states(x1, x2, y):
     misfit = regressors @ solution - targets
     residual = np.sqrt(np.mean(misfit ** 2))
     matrix = solution[:2].T
-    offset = solution[3] + (np.eye(2) - matrix) @ centre
+    offset = solution[-1] + (np.eye(2) - matrix) @ centre
+    previous_feedback = solution[3] if previous else np.zeros(2)
 
     # each state's row of M shares the regressors, so Cov = Sigma (x) (X'X)^-1 on the state columns
-    spread = misfit.T @ misfit / (steps - regressors.shape[1])
+    spread = misfit.T @ misfit / (steps - first - unknowns)
     inverse = np.linalg.inv(scaled.T @ scaled) / np.outer(norms, norms)
     covariance = np.einsum("ik,jl->ijkl", spread, inverse[:2, :2])
-    return Fit(matrix, solution[2], offset, condition, residual, covariance)
+    return Fit(matrix, solution[2], offset, condition, residual, covariance, previous_feedback)
 
 
 def sampled_states(waveform, first_s, samples, clock_hz, threshold, columns=("x1", "x2"), decision="y"):
@@ -251,10 +260,10 @@ def sampled_states(waveform, first_s, samples, clock_hz, threshold, columns=("x1
     return x1, x2, y
 
 
-def fitted_notch(path, first_s, samples, clock_hz, threshold, columns=("x1", "x2"), decision="y"):
+def fitted_notch(path, first_s, samples, clock_hz, threshold, columns=("x1", "x2"), decision="y", previous=False):
     """The fit of a loop run's states, refused when the states miss a linear update."""
     x1, x2, y = sampled_states(read(path), first_s, samples, clock_hz, threshold, columns, decision)
-    fit = fit_states(x1, x2, y)
+    fit = fit_states(x1, x2, y, previous)
     if not fit.residual <= WORST_RESIDUAL:
         raise NotchError(f"the states miss a linear update by {fit.residual * 1e3:.3g} mV rms "
                          f"(at most {WORST_RESIDUAL * 1e3:g} mV); a decision glitched, an integrator "
@@ -271,9 +280,11 @@ def main(argv=None):
     parser.add_argument("--threshold", type=float, required=True, help="V, for y")
     parser.add_argument("--columns", nargs=2, default=["x1", "x2"], help="integrator outputs")
     parser.add_argument("--column", default="y", help="comparator output")
+    parser.add_argument("--previous-decision", action="store_true", help="fit the decision one clock back too")
     args = parser.parse_args(argv)
 
-    _, notch = fitted_notch(args.file, args.first_s, args.samples, args.clock_hz, args.threshold, args.columns, args.column)
+    _, notch = fitted_notch(args.file, args.first_s, args.samples, args.clock_hz, args.threshold, args.columns,
+                            args.column, args.previous_decision)
 
     # the row bounds the size of the error; notch_khz keeps its sign
     print_figure("notch_error_pct", abs(notch.error_pct))

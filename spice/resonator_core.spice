@@ -150,6 +150,8 @@ xs2dg_n dmpg phi1 dmp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 xs2dg_p dmpg phi1b dmp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2dt_n vg2 test dmpg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the damping path in normal mode
 xs2dt_p vg2 testb dmpg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2dc_n vcm testb dmpg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds dmpg at vcm in normal mode, so no state rides on it from clock to clock
+xs2dc_p vcm test dmpg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcd2 dmp vcm sky130_fd_pr__cap_mim_m3_1 w=4.68 l=4.68 $ 0.88 unit; with the plate's junctions and drawn wiring, d is about 1/19
 
 * I2 integrating capacitor, 21 units

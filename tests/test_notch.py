@@ -43,16 +43,17 @@ def test_k1_fault_moves_the_notch_up():
     assert plan_notch(np.inf, k1_units=8).error_pct == pytest.approx(6.9, abs=0.2)
 
 
-def known_sequence(matrix, steps=40, seed=3):
-    """States of x[k+1] = M x[k] + B y[k] + c, with y the sign of x2 against vcm, plus a little excitation."""
+def known_sequence(matrix, steps=40, seed=3, previous_feedback=(0.0, 0.0)):
+    """States of x[k+1] = M x[k] + B y[k] + B' y[k-1] + c, with y the sign of x2 against vcm, plus a little excitation."""
     feedback = np.array([-0.35 * 7 / 21, -0.4 * 6 / 21])
     offset = (np.eye(2) - matrix) @ np.array([0.9, 0.9]) + np.array([1e-3, -2e-3])
     rng = np.random.default_rng(seed)
     states, decisions = [np.array([0.95, 0.82])], []
     for _ in range(steps):
         y = 1.0 if states[-1][1] + rng.normal(0, 0.02) > 0.9 else -1.0
+        earlier = decisions[-1] if decisions else 0.0
         decisions.append(y)
-        states.append(matrix @ states[-1] + feedback * y + offset)
+        states.append(matrix @ states[-1] + feedback * y + np.asarray(previous_feedback) * earlier + offset)
     states = np.array(states)
     return states[:, 0], states[:, 1], np.array(decisions), feedback, offset
 
@@ -66,6 +67,29 @@ def test_fit_recovers_a_known_matrix():
     assert np.allclose(fit.offset, offset, atol=1e-9)
     assert np.allclose(fit.drift(0.9), [1e-3, -2e-3], atol=1e-9)
     assert Notch(fit.matrix, CLOCK_HZ).error_pct == pytest.approx(plan_notch(1000).error_pct, abs=1e-6)
+
+
+def test_fit_recovers_the_previous_decision_term():
+    # about what the extracted core's coupling of I2's DAC plate into I1 gives, 0.08 mV a decision
+    matrix = plan_matrix(1000)
+    previous_feedback = np.array([8e-5, 9e-5])
+    x1, x2, y, feedback, offset = known_sequence(matrix, previous_feedback=previous_feedback)
+    plain = fit_states(x1, x2, y)
+    assert plain.residual > 1e-5
+    assert not np.allclose(plain.matrix, matrix, atol=1e-5)
+
+    fit = fit_states(x1, x2, y, previous=True)
+    assert np.allclose(fit.matrix, matrix, atol=1e-9)
+    assert np.allclose(fit.feedback, feedback, atol=1e-9)
+    assert np.allclose(fit.previous_feedback, previous_feedback, atol=1e-9)
+    assert np.allclose(fit.offset, offset, atol=1e-9)
+
+
+def test_previous_decision_needs_enough_steps():
+    x1, x2, y, _, _ = known_sequence(plan_matrix(1000), steps=10)
+    fit_states(x1, x2, y)
+    with pytest.raises(NotchError, match="too few"):
+        fit_states(x1, x2, y, previous=True)
 
 
 def test_standard_error_follows_the_scatter_of_noisy_fits():
