@@ -77,9 +77,10 @@ miller-sweep: netlists
 	cd benches && $(PYTHON) miller_sweep.py | tee -a ../doc/records/$@.md
 	echo '```' >> doc/records/$@.md
 
+# the trim cell redrawn at five sizes, schematic and layout together, nominal notch of each extraction
 notch-trim: netlists
 	$(RECORD)
-	cd benches && $(PYTHON) notch_trim.py | tee -a ../doc/records/$@.md
+	cd benches && PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) notch_trim.py | tee -a ../doc/records/$@.md
 	echo '```' >> doc/records/$@.md
 
 # test mode from rest over 30 mismatch samples at ss_cold; a sample whose y never

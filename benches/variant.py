@@ -1,6 +1,7 @@
 """Copies of the project with one netlist edited, run through signoff sim."""
 
 import csv
+import os
 import re
 import shutil
 import subprocess
@@ -10,8 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDERS = ("spice", "benches", "signoff", "sable_notch", "tests", "layout")
 
 
-def make_copy(work, name, netlist, edit):
-    """A copy under build/WORK/NAME whose spice/NETLIST is edit(text)."""
+def make_copy(work, name, netlist, edit, layout_edit=None):
+    """A copy under build/WORK/NAME whose spice/NETLIST is edit(text).
+
+    With layout_edit, the copy's layout script is edit(text) as well and its GDS is drawn again,
+    so that the extraction follows the schematic.
+    """
     copy = ROOT / "build" / work / name
     if copy.exists():
         shutil.rmtree(copy)
@@ -27,6 +32,12 @@ def make_copy(work, name, netlist, edit):
 
     path = copy / "spice" / netlist
     path.write_text(edit(path.read_text()))
+    if layout_edit:
+        script = copy / "layout" / "resonator_core.py"
+        script.write_text(layout_edit(script.read_text()))
+        python = os.environ.get("PYTHON_EXE", "python3")
+        subprocess.run([python, "layout/resonator_core.py", "--out", "build/layout/resonator_core.gds"],
+                       cwd=copy, check=True, stdout=subprocess.DEVNULL)
     return copy
 
 

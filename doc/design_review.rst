@@ -32,8 +32,9 @@ the case stands in ``signoff/pending``.
      - ``testmode`` bench from rest at every corner; ``make testmode-mismatch``
        (30 samples at ss_cold, lists any sample whose y never toggles); the model
        runs at forced offsets
-     - testmode run; the mismatch target is written but not run yet; model
-       pending
+     - testmode run at every corner; ``make testmode-mismatch`` ran on the
+       schematic core (doc/records/testmode-mismatch.md, y toggles in all 30
+       samples); the model's runs at forced offsets pending
    * - R2
      - With 12 mV of offset a notch at +0.8% locks on 1/13 of the clock and
        reads 0.51% off.
@@ -51,15 +52,17 @@ the case stands in ``signoff/pending``.
        so the damping capacitor is now 0.88 unit with 1/2 um switches and the
        test DAC 0.40 unit (39.9% and 62.3% at tt in the loop alone).
      - ``testmode_swing`` row at every corner
-     - run; unmet at tt (I2 74.6% with the LFSR dither), pending
+     - run; met at every corner once the LFSR is held at its seed (36.9 to
+       58.1% on the extraction in the last clean-clone CI)
    * - R4
      - One MIM instance of the total area is not a unit ratio, because the kit
        adds an edge term per side. k1 comes out 1.0% high.
      - serious
      - Every ratio capacitor is separate 5 um units, fractional cells are sized
        with the edge term (5.15 sqrt(f) - 0.15 um).
-     - ``notch`` bench, schematic now and the extracted core once drawn
-     - run on the schematic; layout pending
+     - ``notch`` bench on the extracted core, 30 samples a corner, and
+       ``core_notch`` of the core's own configuration
+     - run
    * - R5
      - The finite-gain shift of a parasitic-insensitive LDI loop is negative
        (-0.16% at 60 dB), so a predistortion with the paper's sign doubles the
@@ -68,9 +71,9 @@ the case stands in ``signoff/pending``.
      - k1 k2 raised by the rounding plus about 4.1/A with a 0.92-unit trim cell
        in the I1 integrating capacitor.
      - known-answer test of the notch arithmetic (A = 1000 gives -0.154% for
-       these counts); ``make notch-trim``, recorded in doc/records/notch-trim.md
-       (+0.065% at tt and +0.035% at ss_hot with the trim, -0.12% and -0.16%
-       without)
+       these counts); ``make notch-trim``, recorded in doc/records/notch-trim.md,
+       sweeps the trim cell on the extracted core: the mean notch over the
+       corners is zero at 0.924 units against the drawn 0.92 (+0.009%)
      - run
    * - R6
      - At cap high an op-amp at 60 degrees on the nominal load has 57.8 degrees

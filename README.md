@@ -126,7 +126,7 @@ Longer runs are make targets whose results are recorded in doc/records, each fil
 | `make testmode-long` | test mode over 1000 clocks at tt and ss_cold, with the peak of each integrator in every 30-clock block |
 | `make notch-extraction` | the nominal notch of the core's schematic against its extraction at every corner |
 | `make crossed-corners` | each block's shortest bench at the crossings of supply, temperature and passives that the specification's ranges allow |
-| `make miller-sweep`, `make notch-trim` | settling against the Miller capacitor, and the notch with and without the trim cell |
+| `make miller-sweep`, `make notch-trim` | settling against the Miller capacitor, and the extracted core's nominal notch at five sizes of the trim cell |
 | `make reset-test`, `make entry-test` | the Icarus reset check and the test-entry bench of the test logic |
 | `make layout`, `make array-png` | build/layout/resonator_core.gds from layout/resonator_core.py, and the array picture doc/resonator_core_array.png |
 

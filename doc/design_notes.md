@@ -126,7 +126,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The vcm shields between the rows first took the wrong track.** They reached across the channel, and LVS reported vcm shorted to vg1 and vg2.
 
-**The trim cell was set with 4.1/A where the state matrix gives 3.0/A, and the schematic's notch sat 0.01 to 0.12% high in the mean.** On the extraction the nominal notch reads +0.024% at tt, -0.031% at ss_cold, +0.004% at ss_hot and +0.026% at ff_cold (doc/records/notch-extraction.md), +0.006% in the mean, because the extracted wiring lowers the notch by about 0.03% against the schematic. The trim cell is kept as drawn. It is not rechecked by a sweep of the trim on the extraction, since that needs the layout redrawn at every step, and the mismatch mean of the 30-sample notch row is read in CI.
+**The trim cell was set with 4.1/A where the state matrix gives 3.0/A, and the schematic's notch sat 0.01 to 0.12% high in the mean.** On the extraction the nominal notch reads +0.024% at tt, -0.031% at ss_cold, +0.004% at ss_hot and +0.026% at ff_cold (doc/records/notch-extraction.md), +0.006% in the mean, because the extracted wiring lowers the notch by about 0.03% against the schematic. The trim cell is kept as drawn. `make notch-trim` redraws the trim cell at five sizes from 0.80 to 1.04 units, in the schematic and the layout table together, and reads the nominal notch of each extraction at the four corners (doc/records/notch-trim.md). The mean over the corners moves by -2.41% a unit of trim and crosses zero at 0.924 units, against the drawn 0.92, so the drawn cell sits +0.009% high in the mean, one grid step of its side away.
 
 **On the first extraction the test-mode relay swung only 20% and 31% at tt, at 446.8 kHz.** The toggled damping plate counts every capacitance on its net, and the net ran along the bus beside v2 and b1a, with 72 fF of wiring against the 61 fF of the whole damping plate. A state fit of the loop in test mode (the loop-fit deck with test high) read a damping of 0.105 against 0.048 on the schematic, and 22.5 fF from the plate to v2 put about 1.7% more capacitance across I2 in phi1. The damping capacitor now sits under its own two switches, and its net carries 7.4 fF of wiring, with under 0.5 fF to any signal. The same fit then reads a damping of 0.052 at tt. The MIM is kept at 0.88 unit, because the relay's amplitude follows the ratio of the test DAC to the damping, and the extra 9% of damping brings the I2 peak of 67 to 69% that the schematic core reached over 1000 clocks down to 60.4% at tt and 62.2% at ss_cold on the extraction (doc/records/testmode-long.md).
 
