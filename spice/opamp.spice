@@ -29,9 +29,12 @@ xsink8 out sink_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=
 
 * class-AB drive of the sinks
 * The sink gate follows o1 through the coupling capacitors, so a falling output
-* draws more than the sinks' rest current. The bleed device only sets its dc level
-* at ib, and it is long, so the sink gate holds its charge through a phase.
-xbleed sink_gate vdd ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high resistance, no dc current
+* draws more than the sinks' rest current. The bleed devices only set its dc level
+* at ib. They are as long as the models allow, so the sink gate holds its charge
+* for several clocks and a step leaves next to nothing of itself in the next one.
+xbleed1 sink_gate vdd bleed_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bleed, the three give 0.3 Mohm at ff_cold and 1.5 Mohm at ss
+xbleed2 bleed_a vdd bleed_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bleed, no dc current
+xbleed3 bleed_b vdd ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bleed, no dc current
 xcouple1 o1 sink_gate sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ coupling unit, 3 x 0.18 pF, about 0.6 of o1's swing reaches the sinks
 xcouple2 o1 sink_gate sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ coupling unit, 3 x 0.18 pF, about 0.6 of o1's swing reaches the sinks
 xcouple3 o1 sink_gate sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ coupling unit, 3 x 0.18 pF, about 0.6 of o1's swing reaches the sinks
