@@ -82,7 +82,7 @@ the case stands in ``signoff/pending``.
        ``make miller-sweep``, recorded in doc/records/miller-sweep.md with the
        former settling deck (settling grows smoothly from 40 to 61 ns, no jump)
      - run; the slew missed once the settling deck ran the core, and is met
-       at all four corners since the op-amp's sinks are driven class-AB (32.2
+       at all four corners since the op-amp's sinks are driven class-AB (32.4
        V/us at ss_hot, see doc/design_notes.md). A rerun of the sweep on the
        core's deck stopped at -10% Miller, where the ss_hot step left its 0.4 V
        band; it was not pursued
