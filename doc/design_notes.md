@@ -26,9 +26,9 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The slew was set by the first stage, with the sinks close behind.** We probed the currents of I1's op-amp through its settling steps at ss_hot (a copy of the settling deck's run at that corner). In the steepest part of a step only 17 to 20 µA of the 38 µA tail reached the Miller capacitor. The virtual ground moves by only about 0.1 V, which leaves the input pair partly steered, and the mirror's gate (two 36/1.8 µm devices) lags the pair by about 3 ns. In the falling step the drive device still carried 17 µA, and 30 V/µs into the output's 2.56 pF and the 0.72 pF Miller capacitor needs about 98 µA, against 90 µA of sink. The ib node moved by about 3 mV, so the bias tree was not the limit. Current alone could not serve both stages within the 150 µA row (about 60 µA of tail and 105 µA of sink), so the op-amp stays a two-stage Miller design with a class-AB sink. The sink gate follows o1 through three 0.18 pF MIM units and takes its dc level from ib through three long nfets in series with their gates at vdd, so at ss_hot the sinks draw up to 165 µA in the falling step, against about 90 µA at rest. One of the nine sink units went to the tail, which now has 6. The slowest slope now reads 32.4 V/µs at ss_hot, and the slowest step settles in 46.7 ns against 60.7 ns before. The supply reads 136.3 to 139.7 µA.
 
-**The first class-AB op-amp oscillated as a follower.** With the 6.5 µm nulling resistor and 5 tail units, the opamp_dc bench's follower broke into an oscillation of about 100 MHz after 1 µs at tt and read an offset of -106 mV. The coupling capacitors put about 0.2 pF more on o1, which with the nulling resistor forms the third pole noted above. The stability bench judged only the integrating phase, with a feedback factor near one half. In the hold phase the integrating capacitor alone closes the loop, which is nearly a follower and runs about twice as fast. Cut in that phase, the loop of I1 read 6 to 15 degrees. The nulling resistor is now 4 µm long (5 µm left 23 degrees at ss_cold). The stability bench now also prints each holding loop's margin, without a row. It reads 41.7 degrees at worst (I1 at ss_cold), where the former op-amp read 36.0 degrees, and the integrating phase keeps 65.7 degrees at ff_cold.
+**The first class-AB op-amp oscillated as a follower.** With the 6.5 µm nulling resistor and 5 tail units, the opamp_dc bench's follower broke into an oscillation of about 100 MHz after 1 µs at tt and read an offset of -106 mV. The coupling capacitors put about 0.2 pF more on o1, which with the nulling resistor forms the third pole noted above. The stability bench judged only the integrating phase, with a feedback factor near one half. In the hold phase the integrating capacitor alone closes the loop, which is nearly a follower and runs about twice as fast. Cut in that phase, the loop of I1 read 6 to 15 degrees. The nulling resistor is now 4 µm long (5 µm left 23 degrees at ss_cold). The stability bench now also prints each holding loop's margin, without a row. It reads 42.5 degrees at worst (I1 at ss_cold), where the former op-amp read 36.0 degrees, and the integrating phase keeps 64.3 degrees at ff_cold.
 
-**The sink gate first carried a step's kick into the next clock.** With a single 8 µm bleed device the sink gate had a time constant of about 80 ns at ff_cold (0.1 MΩ against about 0.8 pF), about one phase, so part of each kick leaked away during the step and came back over the next clock. Nominal loop-fit runs read a fit residual of 0.056 mV at tt and 0.053 mV at ff_cold, against 0.041 and 0.045 mV with the former op-amp. Three 8 µm devices in series (0.3 MΩ at ff_cold, 1.5 MΩ at ss) read 0.035 and 0.042 mV. A single 20 µm device can't be used, because the kit's ss model bin for 0.42/20 µm stops ngspice with a negative Pclm.
+**The sink gate first carried a step's kick into the next clock.** With a single 8 µm bleed device the sink gate had a time constant of about 80 ns at ff_cold (0.1 MΩ against about 0.8 pF), about one phase, so part of each kick leaked away during the step and came back over the next clock. Nominal loop-fit runs read a fit residual of 0.056 mV at tt and 0.053 mV at ff_cold, against 0.041 and 0.045 mV with the former op-amp. Three 8 µm devices in series (0.3 MΩ at ff_cold, 1.5 MΩ at ss) read 0.035 and 0.042 mV. Their channels add capacitance to the sink gate, which costs 1.4 degrees of phase margin at ff_cold (64.3 against 65.7). A single 20 µm device can't be used, because the kit's ss model bin for 0.42/20 µm stops ngspice with a negative Pclm.
 
 **Three Miller units put the phase margin at ff_cold at 54 degrees.** That would have bought about a third more slew, but the locked stability row needs 60 degrees there, so the Miller capacitor stays at 4 units and the extra slew comes from the tail and the class-AB sink.
 
