@@ -24,7 +24,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The slew figure read a switch kick, not the op-amp.** Moved onto the resonator core cell, the settling bench reads I1's steepest slope at 28.3 V/µs at ss_cold and 25.7 V/µs at ss_hot, under the own 30 V/µs row. The waveforms show I1 slewing at a steady 25 to 26 V/µs at ss_hot in both directions, on the old deck too. That deck's 35.7 V/µs came exactly 3 ns into the phase, where the output was still recovering from a switch kick that ran against the step. In the real core the k2 plate's kick runs with the step when it starts at the edge of the swing, so the slewing slope itself is the steepest. I2's 63 V/µs is inflated the same way (its 20 to 80% slope is about 27 V/µs at ss_hot). Settling holds at 51.9 and 54.6 ns against 70 ns. More slew needs more tail and sink current, and the op-amp already draws 13 units of 10 µA against its own 150 µA row, so opamp_slew stays in signoff/pending. The measure itself is unchanged.
 
-**The slew was set by the first stage, with the sinks close behind.** We probed the currents of I1's op-amp through its settling steps at ss_hot (a copy of the settling deck's run at that corner). In the steepest part of a step only 17 to 20 µA of the 38 µA tail reached the Miller capacitor. The virtual ground moves by only about 0.1 V, which leaves the input pair partly steered, and the mirror's gate (two 36/1.8 µm devices) lags the pair by about 3 ns. In the falling step the drive device still carried 17 µA, and 30 V/µs into the output's 2.56 pF and the 0.72 pF Miller capacitor needs about 98 µA, against 90 µA of sink. The ib node moved by about 3 mV, so the bias tree was not the limit. Current alone could not serve both stages within the 150 µA row (about 60 µA of tail and 105 µA of sink), so the op-amp stays a two-stage Miller design with a class-AB sink. The sink gate follows o1 through three 0.18 pF MIM units and takes its dc level from ib through three long nfets in series with their gates at vdd, so at ss_hot the sinks draw up to 165 µA in the falling step, against about 90 µA at rest. One of the nine sink units went to the tail, which now has 6. The slowest slope now reads 32.4 V/µs at ss_hot, and the slowest step settles in 46.7 ns against 60.7 ns before. The supply reads 136.3 to 139.7 µA.
+**The slew was set by the first stage, with the sinks close behind.** We probed the currents of I1's op-amp through its settling steps at ss_hot (a copy of the settling deck's run at that corner). In the steepest part of a step only 17 to 20 µA of the 38 µA tail reached the Miller capacitor. The virtual ground moves by only about 0.1 V, which leaves the input pair partly steered, and the mirror's gate (two 36/1.8 µm devices) lags the pair by about 3 ns. In the falling step the drive device still carried 17 µA, and 30 V/µs into the output's 2.56 pF and the 0.72 pF Miller capacitor needs about 98 µA, against 90 µA of sink. The ib node moved by about 3 mV, so the bias tree was not the limit. Current alone could not serve both stages within the 150 µA row (about 60 µA of tail and 105 µA of sink), so the op-amp stays a two-stage Miller design with a class-AB sink. The sink gate follows o1 through three 0.18 pF MIM units and takes its dc level from ib through three long nfets in series with their gates at vdd, so at ss_hot the sinks draw up to 170 µA in the falling step, against about 95 µA at rest. One of the nine sink units went to the tail, which now has 6. The slowest slope now reads 32.4 V/µs at ss_hot, and the slowest step settles in 46.7 ns against 60.7 ns before. The supply reads 136.3 to 139.7 µA.
 
 **The first class-AB op-amp oscillated as a follower.** With the 6.5 µm nulling resistor and 5 tail units, the opamp_dc bench's follower broke into an oscillation of about 100 MHz after 1 µs at tt and read an offset of -106 mV. The coupling capacitors put about 0.2 pF more on o1, which with the nulling resistor forms the third pole noted above. The stability bench judged only the integrating phase, with a feedback factor near one half. In the hold phase the integrating capacitor alone closes the loop, which is nearly a follower and runs about twice as fast. Cut in that phase, the loop of I1 read 6 to 15 degrees. The nulling resistor is now 4 µm long (5 µm left 23 degrees at ss_cold). The stability bench now also prints each holding loop's margin, without a row. It reads 42.5 degrees at worst (I1 at ss_cold), where the former op-amp read 36.0 degrees, and the integrating phase keeps 64.3 degrees at ff_cold.
 
