@@ -30,8 +30,9 @@ xsink8 out sink_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=
 * class-AB drive of the sinks
 * The sink gate follows o1 through the coupling capacitors, so a falling output
 * draws more than the sinks' rest current. The bleed devices only set its dc level
-* at ib. They are as long as the models allow, so the sink gate holds its charge
-* for several clocks and a step leaves next to nothing of itself in the next one.
+* at ib. Three long ones sit in series, so the sink gate holds its charge for more
+* than a clock (0.25 us at ff_cold) and a step's kick does not leak into the next one.
+* A single 20 um device would stop ngspice at ss, where its model bin has a negative Pclm.
 xbleed1 sink_gate vdd bleed_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bleed, the three give 0.3 Mohm at ff_cold and 1.5 Mohm at ss
 xbleed2 bleed_a vdd bleed_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bleed, no dc current
 xbleed3 bleed_b vdd ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bleed, no dc current
