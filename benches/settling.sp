@@ -103,19 +103,18 @@ rlatch latch_src latch 100
 * edge of the swing. V1 runs 0.9, 0.5, 0.9, 1.3, 0.9 at the ends of phi2, and
 * V2 runs 1.1, 0.7, 0.7, 1.1 at the ends of phi1, holding while V1 is at vcm.
 * The levels are a few mV off the ideal ratios, so that every judged step of the
-* extracted core stays within 2% of 0.4 V despite switch charge, at the four
-* corners and at the two slow crossings of benches/crossed_corners.py.
+* extracted core stays within 2% of 0.4 V at all four corners despite switch charge.
 vvin vin_src 0 pwl(
-+ 0.0000n 0.4435 132.8333n 0.4435 133.8333n 1.3710 299.5000n 1.3710
-+ 300.5000n 1.3739 466.1667n 1.3739 467.1667n 0.4517)
++ 0.0000n 0.4435 132.8333n 0.4435 133.8333n 1.3610 299.5000n 1.3610
++ 300.5000n 1.3633 466.1667n 1.3633 467.1667n 0.4516)
 rvin vin_src vin 1k
 vdac1 dac1_src 0 pwl(
 + 0.0000n 1.3 216.1667n 1.3 217.1667n 0.5 549.5000n 0.5
 + 550.5000n 1.3)
 rdac1 dac1_src dac1 50
 vdac2 dac2_src 0 pwl(
-+ 0.0000n 0.8937 132.8333n 0.8937 133.8333n 1.3761 299.5000n 1.3761
-+ 300.5000n 0.9013 466.1667n 0.9013 467.1667n 0.4441)
++ 0.0000n 0.8937 132.8333n 0.8937 133.8333n 1.3781 299.5000n 1.3781
++ 300.5000n 0.9013 466.1667n 0.9013 467.1667n 0.4254)
 rdac2 dac2_src dac2 50
 
 * I1 starts at vcm and I2 0.2 V above it, with their virtual grounds at vcm.

@@ -84,11 +84,10 @@ the case stands in ``signoff/pending``.
      - ``settling`` and ``stability`` rows at ss_cold and ss_hot;
        ``make miller-sweep``, recorded in doc/records/miller-sweep.md with the
        former settling deck (settling grows smoothly from 40 to 61 ns, no jump)
-     - run; the slew missed once the settling deck ran the core, and is met
-       at all four corners since the op-amp's sinks are driven class-AB (32.4
-       V/us at ss_hot, see doc/design_notes.md). A rerun of the sweep on the
-       core's deck stopped at -10% Miller, where the ss_hot step left its 0.4 V
-       band; it was not pursued
+     - run; slew missed since the settling deck runs the core (opamp_slew in
+       ``signoff/pending``). A rerun of the sweep on the core's deck stopped at
+       -10% Miller, where the ss_hot step left its 0.4 V band; it was not
+       pursued
    * - R7
      - Whole-circuit runs of 10 minutes and sample runs of 30 s do not fit a
        30-minute CI on 8 cores.

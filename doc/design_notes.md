@@ -24,21 +24,11 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The slew figure read a switch kick, not the op-amp.** Moved onto the resonator core cell, the settling bench reads I1's steepest slope at 28.3 V/µs at ss_cold and 25.7 V/µs at ss_hot, under the own 30 V/µs row. The waveforms show I1 slewing at a steady 25 to 26 V/µs at ss_hot in both directions, on the old deck too. That deck's 35.7 V/µs came exactly 3 ns into the phase, where the output was still recovering from a switch kick that ran against the step. In the real core the k2 plate's kick runs with the step when it starts at the edge of the swing, so the slewing slope itself is the steepest. I2's 63 V/µs is inflated the same way (its 20 to 80% slope is about 27 V/µs at ss_hot). Settling holds at 51.9 and 54.6 ns against 70 ns. More slew needs more tail and sink current, and the op-amp already draws 13 units of 10 µA against its own 150 µA row, so opamp_slew stays in signoff/pending. The measure itself is unchanged.
 
-**The slew was set by the first stage, with the sinks close behind.** We probed the currents of I1's op-amp through its settling steps at ss_hot (a copy of the settling deck's run at that corner). In the steepest part of a step only 17 to 20 µA of the 38 µA tail reached the Miller capacitor. The virtual ground moves by only about 0.1 V, which leaves the input pair partly steered, and the mirror's gate (two 36/1.8 µm devices) lags the pair by about 3 ns. In the falling step the drive device still carried 17 µA, and 30 V/µs into the output's 2.56 pF and the 0.72 pF Miller capacitor needs about 98 µA, against 90 µA of sink. The ib node moved by about 3 mV, so the bias tree was not the limit. Current alone could not serve both stages within the 150 µA row (about 60 µA of tail and 105 µA of sink), so the op-amp stays a two-stage Miller design with a class-AB sink. The sink gate follows o1 through three 0.18 pF MIM units and takes its dc level from ib through three long nfets in series with their gates at vdd, so at ss_hot the sinks draw up to 170 µA in the falling step, against about 95 µA at rest. One of the nine sink units went to the tail, which now has 6. The slowest slope now reads 32.4 V/µs at ss_hot, and the slowest step settles in 46.7 ns against 60.7 ns before. The supply reads 136.3 to 139.7 µA.
-
-**The first class-AB op-amp oscillated as a follower.** With the 6.5 µm nulling resistor and 5 tail units, the opamp_dc bench's follower broke into an oscillation of about 100 MHz after 1 µs at tt and read an offset of -106 mV. The coupling capacitors put about 0.2 pF more on o1, which with the nulling resistor forms the third pole noted above. The stability bench judged only the integrating phase, with a feedback factor near one half. In the hold phase the integrating capacitor alone closes the loop, which is nearly a follower and runs about twice as fast. Cut in that phase, the loop of I1 read 6 to 15 degrees. The nulling resistor is now 4 µm long (5 µm left 23 degrees at ss_cold). The stability bench now also prints each holding loop's margin, without a row. It reads 42.5 degrees at worst (I1 at ss_cold), where the former op-amp read 36.0 degrees, and the integrating phase keeps 64.3 degrees at ff_cold.
-
-**The sink gate first carried a step's kick into the next clock.** With a single 8 µm bleed device the sink gate had a time constant of about 80 ns at ff_cold (0.1 MΩ against about 0.8 pF), about one phase, so part of each kick leaked away during the step and came back over the next clock. Nominal loop-fit runs read a fit residual of 0.056 mV at tt and 0.053 mV at ff_cold, against 0.041 and 0.045 mV with the former op-amp. Three 8 µm devices in series (0.3 MΩ at ff_cold, 1.5 MΩ at ss) read 0.035 and 0.042 mV. Their channels add capacitance to the sink gate, which costs 1.4 degrees of phase margin at ff_cold (64.3 against 65.7). A single 20 µm device can't be used, because the kit's ss model bin for 0.42/20 µm stops ngspice with a negative Pclm.
-
-**Three Miller units put the phase margin at ff_cold at 54 degrees.** That would have bought about a third more slew, but the locked stability row needs 60 degrees there, so the Miller capacitor stays at 4 units and the extra slew comes from the tail and the class-AB sink.
-
-**A second-stage device sized for the loads' current density lost gain at ss_cold.** With 6 tail and 8 sink units, a 32 µm device reads 61.7 dB, because o1 sits lower and takes the input pair toward triode at 1.62 V. A 36 µm device keeps 64.5 dB but leaves a systematic offset of 0.80 mV at ss_cold (0.25 to 0.63 mV at the other corners), where the former op-amp had 0.15 mV. Seven tail and seven sink units with a 24 µm device read 57.4 dB and were dropped. With the larger tail current the offset sigma over 30 samples at tt rose from 0.72 to 0.76 mV against 0.8 mV, although the pair and the loads are unchanged.
-
 **Stacked diode cascodes do not fit the supply.** On the PMOS side they need 2 × 1.25 V at ss_cold, more than 1.62 V, so the bias tree uses self-cascodes with lvt PMOS devices.
 
 **One notch run read 444 kHz with a pole radius of 0.991.** That run (tt, without the trim cell) missed a linear state update by 30 mV rms, against 0.05 mV for a clean run, most likely because trapezoidal ringing glitched a decision after the instant at which the fit samples y (the run was not traced further). The fit had no way to notice. The notch command now refuses a fit that misses by more than 1 mV rms, and the notch bench runs with Gear integration. The same run then read 454.4 kHz.
 
-**The settling bench gave no value at the crossing of the slow process with the high supply.** At ss, -40 C and 1.98 V the steps came out 0.390 to 0.411 V, up to 2.9% off the bench's band of 0.4 V within 2%, because the switch charge of the plate switches grows with the supply and the plate levels are set for the locked corners. The steps themselves settled in 39.5 to 56.8 ns against 70 ns. The plate levels were set again for the class-AB op-amp from the four corners and the two slow crossings, and every step there now lands within 1.35% of 0.4 V, with the slowest step at this crossing settling in 40.5 ns. The same crossings were otherwise met by every block (doc/records/crossed-corners.md), apart from the slew, which missed there as at the locked slow corners and now reads 47.3 V/µs at this crossing and 41.2 V/µs at the slow crossing with low passives.
+**The settling bench gave no value at the crossing of the slow process with the high supply.** At ss, -40 C and 1.98 V the steps came out 0.390 to 0.411 V, up to 2.9% off the bench's band of 0.4 V within 2%, because the switch charge of the plate switches grows with the supply and the plate levels are set for the locked corners. The steps themselves settled in 39.5 to 56.8 ns against 70 ns. The case stands in signoff/pending as crossed_settling_step. The same crossings were otherwise met by every block (doc/records/crossed-corners.md), apart from the slew, which misses there as at the locked slow corners.
 
 ## Clock generator
 
