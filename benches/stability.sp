@@ -146,5 +146,57 @@ let dc_gain_db = gain2_db[0]
 print phase_margin_deg
 print unity_gain_mhz
 print dc_gain_db
+
+* Holding loops, no row of their own. In its hold phase each op-amp is closed
+* by its integrating capacitor alone, nearly a follower, so that loop runs
+* about twice as fast as the integrating one and can have the least margin.
+alter @iprobe2[acmag] = 0
+alter @vprobe1[acmag] = 1
+ac dec 100 10 2g
+alter @vprobe1[acmag] = 0
+alter @iprobe1[acmag] = 1
+ac dec 100 10 2g
+alter @iprobe1[acmag] = 0
+alter vsel1 dc = 0
+alter vsel1d dc = 0
+alter vsel2 dc = 1
+alter vsel2d dc = 1
+op
+alter @vprobe2[acmag] = 1
+ac dec 100 10 2g
+alter @vprobe2[acmag] = 0
+alter @iprobe2[acmag] = 1
+ac dec 100 10 2g
+
+let tv1 = -ac5.v(vg1)/ac5.v(inn1)
+let fwd1 = -ac6.vprobe1#branch
+let ti1 = (1 - fwd1)/fwd1
+let hold1_db = db((tv1*ti1 - 1)/(tv1 + ti1 + 2))
+let hold1_deg = 180/pi*cph((tv1*ti1 - 1)/(tv1 + ti1 + 2))
+let tv2 = -ac7.v(vg2)/ac7.v(inn2)
+let fwd2 = -ac8.vprobe2#branch
+let ti2 = (1 - fwd2)/fwd2
+let hold2_db = db((tv2*ti2 - 1)/(tv2 + ti2 + 2))
+let hold2_deg = 180/pi*cph((tv2*ti2 - 1)/(tv2 + ti2 + 2))
+let hold_cross1 = -1
+let hold_cross2 = -1
+meas ac hold_cross1 when hold1_db = 0 fall = 1
+meas ac hold_cross2 when hold2_db = 0 fall = 1
+if hold_cross1 <= 0 | hold_cross2 <= 0
+  echo "error: a holding loop's gain crossing was not found"
+  quit 1
+end
+meas ac hold_phase1 find hold1_deg at = hold_cross1
+meas ac hold_phase2 find hold2_deg at = hold_cross2
+echo "I1 holding in phi1"
+let hold_margin_deg = 180 + hold_phase1
+let hold_unity_gain_mhz = hold_cross1/1e6
+print hold_margin_deg
+print hold_unity_gain_mhz
+echo "I2 holding in phi2"
+let hold_margin_deg = 180 + hold_phase2
+let hold_unity_gain_mhz = hold_cross2/1e6
+print hold_margin_deg
+print hold_unity_gain_mhz
 .endc
 .end
