@@ -18,11 +18,14 @@ cw_dither dither 0 20f
 cy y 0 50f
 
 * integrators start from rest, as after power-up
-* The clock starts low, so the comparator makes its first decision at once. x2 starts 20 mV
-* below vcm to give that decision a defined answer (y low, as the cell's latch starts).
-* On a zero input, and still at 2 mV, it fell to numerical noise and no two settings of
-* the simulator gave the same run.
 .ic v(xloop.v1)=0.9 v(xloop.vg1)=0.9 v(xloop.v2)=0.88 v(xloop.vg2)=0.9
+
+* first decision
+* The clock starts low, so the comparator evaluates from time zero on its hold capacitors.
+* Those float in the operating point and leak to one voltage, which left the decision
+* metastable until the first clock edge kicked it either way. They start at x2 and vcm,
+* so the first decision sees x2 20 mV low and gives y low, as the cell's latch starts.
+.ic v(xloop.xcomp.gp)=0.88 v(xloop.xcomp.gn)=0.9
 
 .save v(y) v(vdd) i(vdd) v(vcm) v(vcm_s) v(vrefp) v(vrefp_s) v(vrefn) v(vrefn_s) v(ibias) v(clk) v(clk_s) v(xloop.v1) v(xloop.v2)
 * Trapezoidal integration rings on the comparator clock at this step and flips
