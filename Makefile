@@ -128,15 +128,24 @@ run-times: netlists
 	echo '```' >> doc/records/$@.md
 
 # tone and test mode at tt and ss_cold against the same decks at Gear, 0.5 ns and reltol=1e-4
-# (about an hour a reference run alone); the bench's own method must give the same decisions
+# (about an hour a reference run alone); the bench's own method must give the same decisions.
+# A reference run is kept while its deck, the netlists, the dither, the core's layout and the
+# configuration are all older than its result, because it does not depend on the bench's method.
 METHOD_RUNS = build/method-check
+METHOD_INPUTS = spice/*.spice benches/ports.inc build/dither/normal.inc build/dither/testmode.inc \
+	build/layout/resonator_core.gds signoff/modulator.toml signoff/modulator.limits.toml
 method-check: netlists
 	$(RECORD)
 	$(PYTHON) benches/method_check.py decks $(METHOD_RUNS)
 	for corner in tt ss_cold; do \
 		for bench in tone testmode; do \
-			signoff sim $(METHOD_RUNS)/method.toml $${bench}_reference --corner $$corner --samples 0 -j 1 \
-				--out $(METHOD_RUNS)/$${bench}_reference_$$corner > $(METHOD_RUNS)/$${bench}_reference_$$corner.log & \
+			result=$(METHOD_RUNS)/$${bench}_reference_$$corner/spec/$${bench}_reference/$$corner/$$bench.txt; \
+			if [ -f $$result ] && [ -z "$$(find $(METHOD_RUNS)/$${bench}_reference.sp $(METHOD_INPUTS) -newer $$result)" ]; then \
+				echo "$$bench at $$corner: reference run kept from $$(date -u -r $$result '+%Y-%m-%d %H:%M')" | tee -a doc/records/$@.md; \
+			else \
+				signoff sim $(METHOD_RUNS)/method.toml $${bench}_reference --corner $$corner --samples 0 -j 1 \
+					--out $(METHOD_RUNS)/$${bench}_reference_$$corner > $(METHOD_RUNS)/$${bench}_reference_$$corner.log & \
+			fi; \
 			signoff sim signoff/modulator.toml $$bench --corner $$corner --samples 0 -j 1 \
 				--out $(METHOD_RUNS)/$${bench}_$$corner > $(METHOD_RUNS)/$${bench}_$$corner.log & \
 		done; \

@@ -35,7 +35,10 @@ FIRST_DECISION_S = clock(ROOT / "benches" / "ports.inc")[1] + 0.75 / CLOCK_HZ
 def reference_deck(text):
     if len(METHOD.findall(text)) != 1:
         raise WaveformError("the deck needs exactly one '.option method=' line right above its '.tran'")
-    return METHOD.sub(lambda match: f"{REFERENCE}\n.tran {REFERENCE_STEP} {match.group(2)}", text)
+    deck = METHOD.sub(lambda match: f"{REFERENCE}\n.tran {REFERENCE_STEP} {match.group(2)}", text)
+    # Comments are left out after the title, so a reworded comment keeps the reference run.
+    title, *lines = deck.split("\n")
+    return "\n".join([title] + [line for line in lines if not line.startswith("*")])
 
 
 def write_decks(out):
@@ -43,9 +46,13 @@ def write_decks(out):
     entries = ['include = "signoff/modulator.toml"\n']
     for bench in ("tone", "testmode"):
         deck = out / f"{bench}_reference.sp"
-        deck.write_text(reference_deck((ROOT / "benches" / f"{bench}.sp").read_text()))
+        text = reference_deck((ROOT / "benches" / f"{bench}.sp").read_text())
+        if not deck.exists() or deck.read_text() != text:
+            deck.write_text(text)
         entries.append(f'[[bench]]\nname = "{bench}_reference"\ndeck = "{deck.relative_to(ROOT)}"\nminutes = 240\n')
-    (out / "method.toml").write_text("\n".join(entries))
+    config = out / "method.toml"
+    if not config.exists() or config.read_text() != "\n".join(entries):
+        config.write_text("\n".join(entries))
 
 
 def compare(reference, run, bench):
