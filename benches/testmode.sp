@@ -28,8 +28,9 @@ cy y 0 50f
 .ic v(xloop.xcomp.gp)=0.88 v(xloop.xcomp.gn)=0.9
 
 .save v(y) v(xloop.v1) v(xloop.v2)
-* Trapezoidal integration rings on the comparator clock at this step and flips
-* decisions of up to tens of mV, so the whole-circuit runs use Gear.
+* The trapezoidal rule takes half the time points, but it drifts a few mV from a tight
+* reference within about 120 clocks and then flips a marginal decision, so the
+* whole-circuit runs use Gear (make method-check).
 .option method=gear
 .tran 10n 50.01u
 
