@@ -116,11 +116,11 @@ testmode-long: netlists
 	done
 	echo '```' >> doc/records/$@.md
 
-# one tone, one test-mode and one notch run, one after the other on one core at tt; the CPU
-# time counts ngspice and the post, and the load average says how busy the machine was
+# one tone, one test-mode, one notch and one lfsr run, one after the other on one core at tt;
+# the CPU time counts ngspice and the post, and the load average says how busy the machine was
 run-times: netlists
 	$(RECORD)
-	for bench in tone testmode notch; do \
+	for bench in tone testmode notch lfsr; do \
 		echo "$$bench, load average $$(cut -d' ' -f1-3 /proc/loadavg) on $$(nproc) cores:" | tee -a doc/records/$@.md; \
 		{ TIMEFORMAT="$$bench: %0R s wall, %0U s CPU"; time signoff sim signoff/modulator.toml $$bench --corner tt \
 			--samples 0 -j 1 --out build/run-times/$$bench | grep -E "=|^row "; } 2>&1 | tee -a doc/records/$@.md; \

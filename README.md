@@ -120,8 +120,8 @@ Longer runs are make targets whose results are recorded in doc/records, each fil
 
 | Target | Runs |
 |---|---|
-| `make run-times` | one tone, one test-mode and one notch run at tt, one after the other, with wall and CPU time |
-| `make method-check` | tone and test mode at tt and ss_cold against the same decks at Gear, 0.5 ns and reltol=1e-4 |
+| `make run-times` | one tone, one test-mode, one notch and one lfsr run at tt, one after the other, with wall and CPU time |
+| `make method-check` | tone and test mode at tt and ss_cold against the same decks at Gear, 0.5 ns and reltol=1e-4 (a reference run is kept until its deck, netlists, dither, layout or configuration change) |
 | `make testmode-mismatch` | test mode from rest over 30 mismatch samples at ss_cold |
 | `make testmode-long` | test mode over 1000 clocks at tt and ss_cold, with the peak of each integrator in every 30-clock block |
 | `make notch-extraction` | the nominal notch of the core's schematic against its extraction at every corner |

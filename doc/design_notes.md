@@ -110,7 +110,24 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **On the extracted core the loop fit and the coefficients part by 0.1% at tt.** With the core's layout key, the nominal loop-fit run at tt reads 454.64 kHz and the coefficients 455.09 kHz, against 455.36 and 455.22 kHz on the schematic. The loop sees both resonator transfers about 0.15% smaller and I1 losing 0.07% more a clock. We took the extracted netlist of that run and ran both decks by hand with groups of its coupling capacitors left out. With every coupling between the virtual grounds or the shared plates (vg1, vg2, n1, n2) and any signal or reference net removed, the two agree within 0.002%. No single group does it: the couplings of the virtual grounds to vcm, those between the two halves of each plate-b switch, those across the integrators, those to the phase lines and those of the damping plate each move the difference by only 0.004 to 0.01%. A faster op-amp (bias current 14 µA) leaves the difference at 0.093%, so it is not incomplete settling, while a slower one (7 µA) turns it to -0.19%. The term is not found yet. notch_method_check stays in signoff/pending, and the notch row keeps the coefficient figure, which sits 0.1% from the loop at tt.
 
-**The first decision of a loop run fell to numerical noise.** The bench clock starts low, so the comparator decides at once, and with x2 at vcm two simulator settings gave opposite first decisions and wholly different runs (the tone at tt read -6.02 dB with Gear at 10 ns and -5.75 dB with the trapezoidal rule, from different trajectories). x2 now starts 20 mV below vcm, which makes that decision low in every run we compared but one: at tt the Gear 0.5 ns reference still fired high at the first clock edge, about 20 ns in, on the -19 mV input (doc/records/method-check.md). The power-up sequence of the clock generator and the comparator's reset before the first edge is the suspect; it has not been traced.
+**The first decision of a loop run fell to numerical noise.** The bench clock starts low, so the comparator evaluates from time zero, and with x2 at vcm two simulator settings gave opposite first decisions and wholly different runs (the tone at tt read -6.02 dB with Gear at 10 ns and -5.75 dB with the trapezoidal rule). Starting x2 20 mV below vcm did not settle it: at tt the Gear 0.5 ns reference still set y high about 11 ns in. A trace of the first 400 ns showed why. The comparator's input samplers are open while it evaluates, so its hold capacitors float in the operating point and leak to one voltage (0.8997 V on both sides), and the x2 start never reaches them. With the StrongARM outputs released from their `.ic` at time zero, both sat at 0.739 V, balanced, until the clock's first rising edge kicked them at 10 to 11 ns, and the kick fell either way with the step. The loop benches now also start the hold capacitors at x2 and vcm (`.ic` on `xloop.xcomp.gp` and `xloop.xcomp.gn`), so the first decision sees the 20 mV and resolves low within 1 ns. Gear at 10 ns, the trapezoidal rule at 10 ns with and without `xmu=0.45` and the reference then give the same first 400 ns within 4 mV on x2, and the same 59 decisions of a 60-clock tone run at tt. The circuit itself is not at fault, because the loop takes any first decision in its stride.
+
+**Gear at 10 ns keeps the tone and test-mode runs over their bounds.** A 60-clock cut of the tone deck at tt, alone on a nearly idle machine, took 235 time points a clock with Gear (plus 39% rejected attempts) at 10.8 ms a point, which comes to about 1140 s for the 450 clocks of the tone run against 900 s. The trapezoidal rule took 128 points a clock at the same cost a point. The points gather after the clock edges. With Gear, about 92 fall in the 15 ns after the rising edge (the clock buffer and NOR pair, phi2 falling, phi1 and phi1d rising and the comparator's reset), about 112 in the 17 ns after the falling edge (phi1 and phi1d falling, the comparator's regeneration, y, the DAC plates and phi2 rising), and about 30 in the remaining 135 ns at the 10 ns maximum step. Device evaluation takes three quarters of the time. We tried the following on the same cut, all at tt:
+
+| Setting | Points a clock | Largest x2 error against the reference in 60 clocks |
+|---|---|---|
+| Gear, 10 ns (the benches) | 235 | 2.4 mV |
+| trapezoidal, 10 ns | 128 | 4.7 mV |
+| trapezoidal, `xmu=0.45` | 126 | 3.8 mV |
+| trapezoidal, `trtol=3` | 213 | 3.5 mV |
+| trapezoidal, `xmu=0.45 trtol=3` | 217 | 1.3 mV |
+| Gear, `itl4=40` or `maxord=3` | 235 | 2.4 mV |
+| Gear, `bypass=1` | 234 | 10.9 mV |
+| Gear, clock source without breakpoints | 149 | y glitched in the first clock |
+
+Rejected points come from the truncation-error test, not from Newton failures, so `itl4` changes nothing. Device bypass saves about a quarter of the evaluation time but lets the integrators drift. A clock made from a tanh of a sine has no breakpoints, so ngspice stepped across its edges and y rose and fell again within the first clock. Saved nodes do not change the points. So the trapezoidal rule is the only setting found that is much cheaper, and it is judged below.
+
+**No faster method gives the reference's decisions.** Full runs were compared with `make method-check`'s reference (Gear, 0.5 ns, reltol=1e-4). The tone figure moves by up to 0.5 dB between two trajectories of the same deck, so its 0.02 dB tolerance asks in practice for the same decisions over the tone window. At tt the trapezoidal rule parts from the reference at clock 123, where its x2 had drifted 5 to 7 mV against the reference's 3.4 mV margin, and its tone then differs by 0.061 dB (0.487 dB with `xmu=0.45`, 0.103 dB with `xmu=0.45` at ss_cold from clock 121). Gear at 10 ns keeps the reference's first 395 decisions at tt and differs by 0.00007 dB. In test mode the relay grows from rest through decisions that the reference takes on a fraction of a millivolt (at tt 1.2 mV at clock 3 and 0.02 mV at clock 10), so every method parts there: Gear differs in 6 of 299 decisions, the trapezoidal rule in 8 and with `xmu=0.45` in 13, while the swings stay within 0.7 points. The loop benches keep Gear at 10 ns, and the run budget's bounds for them stay missed.
 
 ## Layout of the resonator core
 
