@@ -1,35 +1,37 @@
-Made by `make method-check`, 2026-12-20, at commit 0eb4b1c, on a machine shared with the clean-clone CI run for most of its time.
-
-The benches' method (Gear, 10 ns) gives the reference's decisions and tone exactly at ss_cold. At tt the reference's comparator fired at the first clock edge, about 20 ns into the run, on an input 19 mV below vcm, where the bench's run stayed low, so the two runs part from the first decision and the tone differs by 0.048 dB against the 0.02 dB wanted. That is a start-up event of the clock generator and comparator at power-up, not yet traced. In test mode the swings agree within 0.62 points at tt and 0.27 points at ss_cold, inside 1 point, but 22 and 4 of 299 decisions differ, from clock 17 and clock 103, while the relay is still small. So the method is not yet shown to give the same decisions, and no faster method was judged.
+Made by `make method-check`, 2026-12-20.
 
 ```
+tone at tt: reference run kept from 2026-12-20 16:19
+testmode at tt: reference run kept from 2026-12-20 15:58
+tone at ss_cold: reference run kept from 2026-12-20 16:24
+testmode at ss_cold: reference run kept from 2026-12-20 16:00
 tone at tt, bench method against the reference:
 decisions = 449.0
-decisions_differing = 98.0
-first_differing_clock = 0.0
-v1_largest_difference_mv = 383.84071435548594
-v2_largest_difference_mv = 426.64043042610757
-tone_difference_db = -0.04818724068127267
+decisions_differing = 18.0
+first_differing_clock = 395.0
+v1_largest_difference_mv = 429.3398919308111
+v2_largest_difference_mv = 426.27727623323796
+tone_difference_db = -6.568161164999253e-05
 testmode at tt, bench method against the reference:
 decisions = 299.0
-decisions_differing = 22.0
-first_differing_clock = 17.0
-v1_largest_difference_mv = 43.47902786962443
-v2_largest_difference_mv = 58.187498723629936
-v1_swing_difference_points = 0.6219722875000002
-v2_swing_difference_points = -0.2878560400000154
+decisions_differing = 6.0
+first_differing_clock = 10.0
+v1_largest_difference_mv = 23.33235370869946
+v2_largest_difference_mv = 34.235364158614615
+v1_swing_difference_points = 0.4958363499999976
+v2_swing_difference_points = 0.4950668675000145
 tone at ss_cold, bench method against the reference:
 decisions = 449.0
-decisions_differing = 0.0
-v1_largest_difference_mv = 2.2382056258812844
-v2_largest_difference_mv = 3.8114217128539796
-tone_difference_db = 0.0
+decisions_differing = 61.0
+first_differing_clock = 310.0
+v1_largest_difference_mv = 346.24894383603424
+v2_largest_difference_mv = 412.2538311457088
+tone_difference_db = -0.006574021445551637
 testmode at ss_cold, bench method against the reference:
 decisions = 299.0
-decisions_differing = 4.0
-first_differing_clock = 103.0
-v1_largest_difference_mv = 24.093819573749563
-v2_largest_difference_mv = 32.87547866839624
-v1_swing_difference_points = 0.26918562499999865
-v2_swing_difference_points = 0.012207275000015727
+decisions_differing = 0.0
+v1_largest_difference_mv = 1.0565274910795397
+v2_largest_difference_mv = 1.4044205035805835
+v1_swing_difference_points = -0.3078181500000241
+v2_swing_difference_points = -0.087705550000031
 ```
