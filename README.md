@@ -97,7 +97,7 @@ The drawn core alone, with the op-amps, bias tree and clock generator around it 
 
 Over clocks 200 to 300 the test-mode runs read an oscillation of 456.5 kHz at every corner, which is that count's resolution of one clock in 92 (doc/design_notes.md); over clocks 200 to 1000 it reads 455.1 kHz at tt and 454.5 kHz at ss_cold (doc/records/testmode-long.md). Power is 0.61 mW at tt against 3.2 mW.
 
-That CI run took 36 minutes of wall time and 273 core-minutes of bench time on 8 cores, while `make crossed-corners` shared the machine for its first 15 minutes. A second `.ci/run` on a clean clone of commit 99d9e37 (which changes only documents and one Makefile variable against 9a25e8d) gave the same verdicts with the machine to itself, in 23 minutes of wall time and 167 core-minutes, inside the run budget's 260. In that run the tone run at tt took 1045 s, the test-mode run at tt 609 s and the lfsr bench at tt 110 s from start to end, with eight runs sharing the eight cores, against 15 minutes, 10 minutes and 1.5 minutes alone on one core. Measured one after the other at tt with `make run-times` (doc/records/run-times.md, load average 4 to 6), a tone run took 1458 s of CPU, a test-mode run 991 s and a notch sample 5 s. So the tone and test-mode runs and the lfsr bench stand over their bounds of the run budget, and these misses stand in signoff/pending (run_budget).
+That CI run took 36 minutes of wall time and 273 core-minutes of bench time on 8 cores, while `make crossed-corners` shared the machine for its first 15 minutes. A second `.ci/run` on a clean clone of commit 99d9e37 (which changes only documents and one Makefile variable against 9a25e8d) gave the same verdicts with the machine to itself, in 23 minutes of wall time and 167 core-minutes, inside the run budget's 260. In that run the tone run at tt took 1045 s, the test-mode run at tt 609 s and the lfsr bench at tt 110 s from start to end, with eight runs sharing the eight cores, against 15 minutes, 10 minutes and 1.5 minutes alone on one core. Measured one after the other at tt with `make run-times` (doc/records/run-times.md, load average 2 to 3), a tone run took 1218 s of CPU, a test-mode run 682 s, a notch sample 5 s and the lfsr bench 82 s. So the tone and test-mode runs stand over their bounds of the run budget, and these misses stand in signoff/pending (run_budget). No faster integration method gives the same decisions as the reference of `make method-check` (doc/design_notes.md, Run cost).
 
 ## The drawn core
 
