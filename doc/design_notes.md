@@ -127,7 +127,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 Rejected points come from the truncation-error test, not from Newton failures, so `itl4` changes nothing. Device bypass saved roughly a quarter of the CPU time but lets the integrators drift. With a clock made from a tanh of a sine, which has no breakpoints, y rose and fell again within the first clock, most likely because ngspice no longer stops at the edges. That was not traced further, and the clock source stays a pulse. Saved nodes do not change the points. So the trapezoidal rule is the only setting found that is much cheaper, and it is judged below.
 
-**No faster method gives the reference's decisions.** Full runs were compared with `make method-check`'s reference (Gear, 0.5 ns, reltol=1e-4). The tone figure moves by up to 0.5 dB between two trajectories of the same deck, so its 0.02 dB tolerance asks in practice for the same decisions over the tone window. At tt the trapezoidal rule parts from the reference at clock 123, where its x2 had drifted 5 to 7 mV against the reference's 3.4 mV margin, and its tone then differs by 0.061 dB (0.487 dB with `xmu=0.45`, 0.103 dB with `xmu=0.45` at ss_cold from clock 121). Gear at 10 ns keeps the reference's first 395 decisions at tt and its first 310 at ss_cold, where the reference decides on about 0.2 and 1.2 mV, and differs by 0.00007 and 0.0066 dB. In test mode the relay grows from rest through decisions that the reference takes on about a millivolt or less (at tt 1.2 mV at clock 3 and 0.02 mV at clock 10), and the methods part there. At tt Gear differs in 6 of 299 decisions from clock 10, the trapezoidal rule in 8 and with `xmu=0.45` in 13, both from clock 3, while the swings stay within 0.7 points. At ss_cold Gear gives all 299 decisions of the reference. The loop benches keep Gear at 10 ns, and the run budget's bounds for them stay missed.
+**No faster method gives the reference's decisions.** Full runs were compared with `make method-check`'s reference (Gear, 0.5 ns, reltol=1e-4). The tone figure moves by up to 0.5 dB between two trajectories of the same deck, so its 0.02 dB tolerance asks in practice for the same decisions over the tone window. At tt the trapezoidal rule parts from the reference at clock 123, where its x2 had drifted 5 to 7 mV against the reference's 3.4 mV margin, and its tone then differs by 0.061 dB (0.487 dB with `xmu=0.45`, 0.103 dB with `xmu=0.45` at ss_cold from clock 121). Gear at 10 ns keeps the reference's first 395 decisions at tt and its first 310 at ss_cold, where the reference decides on about 0.2 and 1.2 mV, and differs by 0.00007 and 0.0066 dB. In test mode the relay grows from rest through decisions that the reference takes on about a millivolt or less (at tt 1.2 mV at clock 3 and 0.02 mV at clock 10), and the methods part there. At tt Gear differs in 6 of 299 decisions from clock 10, the trapezoidal rule in 8 and with `xmu=0.45` in 13, both from clock 3, while the swings stay within 0.7 points. At ss_cold Gear gives all 299 decisions of the reference. The loop benches keep Gear at 10 ns, and the run budget's bounds for them stay missed. Alone at tt (`make run-times`, load average 2 to 3) the tone run took 1218 s of CPU against 900 s and the test-mode run 682 s against 600 s.
 
 ## Layout of the resonator core
 
