@@ -82,12 +82,13 @@ the case stands in ``signoff/pending``.
      - Designed for 64 degrees and a beta-GBW of 22 MHz with cap-high loads at
        ss, slew of 30 V/us.
      - ``settling`` and ``stability`` rows at ss_cold and ss_hot;
-       ``make miller-sweep``, recorded in doc/records/miller-sweep.md with the
-       former settling deck (settling grows smoothly from 40 to 61 ns, no jump)
+       ``make miller-sweep``, recorded in doc/records/miller-sweep.md on the
+       core's settling deck and extraction (the slowest step grows smoothly
+       from 53.8 to 65.8 ns between -10% and +10% Miller, no jump)
      - run; slew missed since the settling deck runs the core (opamp_slew in
-       ``signoff/pending``). A rerun of the sweep on the core's deck stopped at
-       -10% Miller, where the ss_hot step left its 0.4 V band; it was not
-       pursued
+       ``signoff/pending``, two recorded attempts). The holding loop, which the
+       stability bench now prints without a row, reads 36 degrees for I1 at
+       ss_cold
    * - R7
      - Whole-circuit runs of 10 minutes and sample runs of 30 s do not fit a
        30-minute CI on 8 cores.
