@@ -42,30 +42,30 @@ Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_
 
 ## Results
 
-The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` made on a clean clone of commit 9a25e8d, with ../shared beside it, on the 8-core development machine. signoff/modulator.toml ended SIGNOFF OPEN and signoff/resonator_core.toml SIGNOFF PASS. In the modulator's configuration the resonator core is simulated from its extraction and every other block from its schematic, so signoff marks every figure of a bench that holds an undrawn block "on the schematic". The last column says what each figure was simulated on. The model, the counter and its flow are not built, so their rows read "not measured" and stand in signoff/pending, as do the loop-fit check, the fit's standard error and the slew, which miss on the extracted core.
+The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` made on a clean clone of commit efc4d4a, with ../shared beside it, on the 8-core development machine. signoff/modulator.toml ended SIGNOFF OPEN and signoff/resonator_core.toml SIGNOFF PASS. In the modulator's configuration the resonator core is simulated from its extraction and every other block from its schematic, so signoff marks every figure of a bench that holds an undrawn block "on the schematic". The last column says what each figure was simulated on. The model, the counter and its flow are not built, so their rows read "not measured" and stand in signoff/pending, as does the op-amp's slew, which misses at tt and the slow corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|
 | In-band SNDR, 445 to 465 kHz, -6 dBFS tone, 65536 samples (model) | at least 50 |  | dB |  |  |  | not measured |  |
 | In-band SNDR in 30 of 30 mismatch samples, slow, 1.62 V, -40 and 85 C (model) | at least 50 |  | dB |  |  |  | not measured |  |
 | Model tone amplitude against the whole circuit with the extracted core, absolute difference | at least 0, at most 0.5 |  | dB |  |  |  | not measured |  |
-| Notch error against 455 kHz, from the extracted core's resonator coefficients, every corner and mismatch sample | at least 0, at most 1 | 0.00079305 | % | ss_hot sample 20 | 0.00079305 | 0.087117 | met on the schematic | extracted core, other blocks from schematics |
-| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 60.73 | ns | ss_hot | 54.304 | 60.73 | met on the schematic | extracted core, other blocks from schematics |
+| Notch error against 455 kHz, from the extracted core's resonator coefficients, every corner and mismatch sample | at least 0, at most 1 | 7.9834e-05 | % | tt sample 2 | 7.9834e-05 | 0.090492 | met on the schematic | extracted core, other blocks from schematics |
+| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 60.739 | ns | ss_hot | 54.318 | 60.739 | met on the schematic | extracted core, other blocks from schematics |
 | Notch read through the test code and the datasheet's fixed linear mapping, error against the notch, every corner and mismatch sample (model) | at least 0, at most 0.5 |  | % |  |  |  | not measured |  |
-| Power from every supply, reference and bias port at typical, 1.8 V, 27 C (transistors) | at least 0, at most 3.2 | 0.61166 | mW | tt | 0.61166 | 0.61166 | met on the schematic | extracted core, other blocks from schematics |
+| Power from every supply, reference and bias port at typical, 1.8 V, 27 C (transistors) | at least 0, at most 3.2 | 0.61169 | mW | tt | 0.61169 | 0.61169 | met on the schematic | extracted core, other blocks from schematics |
 | Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, at typical | at least -7, at most -5 | -6.0201 | dBFS | tt | -6.0201 | -6.0201 | met on the schematic | extracted core, other blocks from schematics |
-| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, every corner | at least -7, at most -5 | -6.0466 | dBFS | ss_hot | -6.0466 | -6.003 | met on the schematic | extracted core, other blocks from schematics |
-| Settled test-mode oscillation amplitude of each integrator, share of its design swing (transistors) | at least 30, at most 70 | 36.876 | % | ff_cold | 36.876 | 58.079 | met on the schematic | extracted core, other blocks from schematics |
-| Phase margin of each op-amp in its integrating-phase feedback network, with its real load | at least 60 | 65.25 | deg | ff_cold | 65.25 | 86.795 | met on the schematic | extracted core, other blocks from schematics |
+| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, every corner | at least -7, at most -5 | -6.0466 | dBFS | ss_hot | -6.0466 | -6.0148 | met on the schematic | extracted core, other blocks from schematics |
+| Settled test-mode oscillation amplitude of each integrator, share of its design swing (transistors) | at least 30, at most 70 | 36.525 | % | ff_cold | 36.525 | 58.104 | met on the schematic | extracted core, other blocks from schematics |
+| Phase margin of each op-amp in its integrating-phase feedback network, with its real load | at least 60 | 65.249 | deg | ff_cold | 65.249 | 86.796 | met on the schematic | extracted core, other blocks from schematics |
 | Failures of the counter's self-checking bench around the model | at least 0, at most 0 |  |  |  |  |  | not measured |  |
 | Outputs left unknown after reset in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |  |
 | Worst setup slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | Worst hold slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | Routing, DRC and electrical violations of the routed counter | at least 0, at most 0 |  |  |  |  |  | not measured |  |
 | In-band SNDR, stretch (model) | at least 54 |  | dB |  |  |  | not measured (stretch) |  |
-| Notch error, stretch (extracted) | at least 0, at most 0.5 | 0.00079305 | % | ss_hot sample 20 | 0.00079305 | 0.087117 | met on the schematic (stretch) | extracted core, other blocks from schematics |
-| Notch from the resonator coefficients against the full-loop state fit on the same mismatch draw, absolute difference | at least 0, at most 0.05 | 0.1917 | % | tt sample 2 | 0.019733 | 0.1917 | missed on the schematic | extracted core, other blocks from schematics |
-| Standard error of the full-loop fit's notch, from the misfit of its state updates | at least 0, at most 0.05 | 0.11182 | % | tt sample 2 | 0.044146 | 0.11182 | missed on the schematic | extracted core, other blocks from schematics |
+| Notch error, stretch (extracted) | at least 0, at most 0.5 | 7.9834e-05 | % | tt sample 2 | 7.9834e-05 | 0.090492 | met on the schematic (stretch) | extracted core, other blocks from schematics |
+| Notch from the resonator coefficients against the full-loop state fit on the same mismatch draw, absolute difference | at least 0, at most 0.05 | 0.00017432 | % | tt sample 1 | 0.00017432 | 0.022589 | met on the schematic | extracted core, other blocks from schematics |
+| Standard error of the full-loop fit's notch, from the misfit of its state updates | at least 0, at most 0.05 | 0.004949 | % | tt sample 2 | 0.004949 | 0.041298 | met on the schematic | extracted core, other blocks from schematics |
 | On-resistance of a 6/12 um lvt branch-plate switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 2 | 1.7043 | kohm | ss_cold | 0.39401 | 1.7043 | met | schematic |
 | On-resistance of a 12/24 um lvt shared plate-b switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 1 | 0.84467 | kohm | ss_cold | 0.19709 | 0.84467 | met | schematic |
 | Time constant of the 14-unit k2 branch at cap high through its plate and shared switches (schematic) | at least 0, at most 2.5 | 2.1876 | ns | ss_cold | 0.50729 | 2.1876 | met | schematic |
@@ -82,9 +82,9 @@ The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` ma
 | Idle current of one op-amp from vdd, from a transient (schematic) | at least 0, at most 150 | 131.31 | uA | ff_cold | 128.23 | 131.31 | met on the schematic | schematic |
 | Voltage across the op-amp's tail device with the inputs at vcm (schematic) | at least 100 | 193.47 | mV | ss_cold | 193.47 | 260.32 | met on the schematic | schematic |
 | Largest error of the bias tree's two 10 uA outputs into the op-amps (schematic) | at least 0, at most 5 | 0.022382 | % | ss_cold | 0.022382 | 1.8256 | met on the schematic | schematic |
-| Phase margin of each op-amp in its integrating-phase network at the slow corners, the settling budget's own bar (schematic) | at least 64 | 78.712 | deg | ss_hot | 78.712 | 86.795 | met on the schematic | extracted core, other blocks from schematics |
-| Unity-gain frequency of each op-amp's integrating-phase loop at the slow corners (schematic) | at least 22 | 23.266 | MHz | ss_hot | 23.266 | 49.85 | met on the schematic | extracted core, other blocks from schematics |
-| Steepest output slope of each integrator in its 0.4 V settling step (schematic) | at least 30 | 21.306 | V/us | ss_hot | 21.306 | 52.92 | missed on the schematic | extracted core, other blocks from schematics |
+| Phase margin of each op-amp in its integrating-phase network at the slow corners, the settling budget's own bar (schematic) | at least 64 | 78.712 | deg | ss_hot | 78.712 | 86.796 | met on the schematic | extracted core, other blocks from schematics |
+| Unity-gain frequency of each op-amp's integrating-phase loop at the slow corners (schematic) | at least 22 | 23.267 | MHz | ss_hot | 23.267 | 49.832 | met on the schematic | extracted core, other blocks from schematics |
+| Steepest output slope of each integrator in its 0.4 V settling step (schematic) | at least 30 | 21.178 | V/us | ss_hot | 21.178 | 52.921 | missed on the schematic | extracted core, other blocks from schematics |
 | Clocks where the transistor-level dither differs from the RTL's LFSR sequence, 40 clocks after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | Clock-to-dither delay of the kit's cells against the figures the loop benches' dither source replays | at least 0, at most 0.05 | 2.4873e-05 | ns | tt | 2.4873e-05 | 2.4873e-05 | met on the schematic | schematic |
 | Failures of the self-checking RTL bench: test-mode entry and exit at 18 phases of the clock, from the held seed and from an all-zero register, and upsets to zero in test mode | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
@@ -93,11 +93,11 @@ The drawn core alone, with the op-amps, bias tree and clock generator around it 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Notch error against 455 kHz, from the resonator coefficients of the extracted core in its loop (extracted) | at least 0, at most 1 | 0.0034524 | % | ss_hot | 0.0034524 | 0.031385 | met |
+| Notch error against 455 kHz, from the resonator coefficients of the extracted core in its loop (extracted) | at least 0, at most 1 | 0.0057129 | % | ss_hot | 0.0057129 | 0.030296 | met |
 
 Over clocks 200 to 300 the test-mode runs read an oscillation of 456.5 kHz at every corner, which is that count's resolution of one clock in 92 (doc/design_notes.md); over clocks 200 to 1000 it reads 455.1 kHz at tt and 454.5 kHz at ss_cold (doc/records/testmode-long.md). Power is 0.61 mW at tt against 3.2 mW.
 
-That CI run took 36 minutes of wall time and 273 core-minutes of bench time on 8 cores, while `make crossed-corners` shared the machine for its first 15 minutes. A second `.ci/run` on a clean clone of commit 99d9e37 (which changes only documents and one Makefile variable against 9a25e8d) gave the same verdicts with the machine to itself, in 23 minutes of wall time and 167 core-minutes, inside the run budget's 260. In that run the tone run at tt took 1045 s, the test-mode run at tt 609 s and the lfsr bench at tt 110 s from start to end, with eight runs sharing the eight cores, against 15 minutes, 10 minutes and 1.5 minutes alone on one core. Measured one after the other at tt with `make run-times` (doc/records/run-times.md, load average 2 to 3), a tone run took 1218 s of CPU, a test-mode run 682 s, a notch sample 5 s and the lfsr bench 82 s. So the tone and test-mode runs stand over their bounds of the run budget, and these misses stand in signoff/pending (run_budget). No faster integration method gives the same decisions as the reference of `make method-check` (doc/design_notes.md, Run cost).
+That CI run took 26 minutes of wall time and 184 core-minutes of bench time on 8 cores with the machine to itself, inside the run budget's 260. In that run the tone runs took 1147 to 1179 s, the test-mode runs 714 to 786 s and the lfsr bench 76 to 175 s from start to end, with eight runs sharing the eight cores, against 15 minutes, 10 minutes and 1.5 minutes alone on one core. Measured one after the other at tt with `make run-times` (doc/records/run-times.md, load average 2 to 3), a tone run took 1218 s of CPU, a test-mode run 682 s, a notch sample 5 s and the lfsr bench 82 s. So the tone and test-mode runs stand over their bounds of the run budget, and these misses stand in signoff/pending (run_budget). No faster integration method gives the same decisions as the reference of `make method-check` (doc/design_notes.md, Run cost).
 
 ## The drawn core
 
@@ -114,7 +114,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make sim     # the whole modulator on transistors at typical, prints the tone amplitude
     make test    # the test command that CI calls: builds the netlists and runs pytest
 
-`make sim` runs the tone bench alone at tt, which took 1458 s of CPU (24 minutes of wall time on a shared machine). `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/. It prints every bench's run count, longest and summed run time (start to end, killed runs included), the summed core-minutes, signoff/pending and its own wall time.
+`make sim` runs the tone bench alone at tt, which took 1218 s of CPU (20 minutes of wall time, `make run-times`). `.ci/run` installs the Python package, builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/. It prints every bench's run count, longest and summed run time (start to end, killed runs included), the summed core-minutes, signoff/pending and its own wall time.
 
 Longer runs are make targets whose results are recorded in doc/records, each file naming the command that made it:
 
