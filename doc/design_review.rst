@@ -52,8 +52,8 @@ the case stands in ``signoff/pending``.
        so the damping capacitor is now 0.88 unit with 1/2 um switches and the
        test DAC 0.40 unit (39.9% and 62.3% at tt in the loop alone).
      - ``testmode_swing`` row at every corner
-     - run; met at every corner once the LFSR is held at its seed (36.9 to
-       58.1% on the extraction in the last clean-clone CI)
+     - run; met at every corner once the LFSR is held at its seed (36.5 to
+       58.1% on the extraction in the clean-clone CI of efc4d4a)
    * - R4
      - One MIM instance of the total area is not a unit ratio, because the kit
        adds an edge term per side. k1 comes out 1.0% high.
@@ -96,13 +96,14 @@ the case stands in ``signoff/pending``.
      - Whole-circuit runs of 450 and 300 clocks, notch runs of 24 clocks, faults
        aimed at short benches.
      - ``.ci/run`` prints its wall time and the time of each bench
-     - run; missed, pending as run_budget. The loop benches now take the test
+     - run; missed, pending as run_budget. The loop benches take the test
        logic's dither from its RTL run ahead of the analog run, and the notch
-       comes from the core's coefficients in 5 to 31 s a sample. On the
-       extracted core a tone run at tt took 1458 s of CPU and a test-mode run
-       991 s, over their 15- and 10-minute bounds, and the clean-clone CI took
-       23 minutes and 167 core-minutes against 260 with the machine to itself
-       (see design_notes.md, Run cost)
+       comes from the core's coefficients in 5 to 21 s a sample. On the
+       extracted core a tone run at tt takes 1218 s of CPU and a test-mode run
+       682 s (``make run-times``), over their 15- and 10-minute bounds, and no
+       faster integration method passed ``make method-check``. The clean-clone
+       CI of efc4d4a took 26 minutes and 184 core-minutes against 260 (see
+       design_notes.md, Run cost)
    * - R8
      - With a 22-unit I1, b and a1 are 4.5% low and the signal transfer drops.
      - minor
