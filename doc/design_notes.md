@@ -114,7 +114,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **On the extracted core the loop fit and the coefficients part by 0.1% at tt.** With the core's layout key, the nominal loop-fit run at tt reads 454.64 kHz and the coefficients 455.09 kHz, against 455.36 and 455.22 kHz on the schematic. The loop sees both resonator transfers about 0.15% smaller and I1 losing 0.07% more a clock. We took the extracted netlist of that run and ran both decks by hand with groups of its coupling capacitors left out. With every coupling between the virtual grounds or the shared plates (vg1, vg2, n1, n2) and any signal or reference net removed, the two agree within 0.002%. No single group does it: the couplings of the virtual grounds to vcm, those between the two halves of each plate-b switch, those across the integrators, those to the phase lines and those of the damping plate each move the difference by only 0.004 to 0.01%. A faster op-amp (bias current 14 µA) leaves the difference at 0.093%, so it is not incomplete settling, while a slower one (7 µA) turns it to -0.19%. The term is not found yet. notch_method_check stays in signoff/pending, and the notch row keeps the coefficient figure, which sits 0.1% from the loop at tt.
 
-**The missing term was the previous decision, carried into I1 by I2's DAC plate, and a floating damping node.** The bisection went further this time. With both op-amps replaced by ideal amplifiers of the same averaged gain (8877), the fit and the coefficients still parted by 0.11% at tt, and with the feedback DAC replaced by ideal sources as well, by the same amount, so neither settling nor the DAC circuit was the cause. Fitting each half clock on its own showed where the memory sits. I1's update in phi2 misfit by 0.037 mV rms with its own states and decision, and by 0.0047 mV once the decision of the clock before was added, with 0.078 mV for each unit of that decision. The plate of I2's DAC branch (a2a) holds that previous decision's reference at the end of phi1, and the extraction couples it to I1's shared plate and virtual ground with 0.24 fF, which gives 0.24 fF x 0.4 V / 1.28 pF = 0.075 mV. With those three couplings removed from the extracted netlist, the term was gone (0.0029 mV rms). This coupling is a second tap of the DAC feedback, not a change of the resonator, so it leaves the notch alone, but a fit without it bends the state matrix to absorb it. The loop fit now takes B' y[k-1] as a regressor (sable_notch/notch.py) and prints it (fit_previous_decision_i1_mv, 0.080 to 0.098 mV over the corners). The rest of the difference, about 0.03%, came from dmpg, the node between the damping plate's two switches. In normal mode it was never driven, so it held a copy of V2 from clock to clock and coupled it into I2's virtual ground through 0.42 fF, a third state that neither method models. A small transmission gate (s2dc, 1/2 um) now holds dmpg at vcm while test is low. With both changes, the eight runs of notch_method_check read 0.0002 to 0.023% against 0.05%, and the fit's own standard error 0.005 to 0.041% (`signoff sim signoff/modulator.toml loopfit --corner C --samples 2` at each corner, on the extraction).
+**The missing term was the previous decision, carried into I1 by I2's DAC plate, and a floating damping node.** The bisection went further this time. With both op-amps replaced by ideal amplifiers of the same averaged gain (8877), the fit and the coefficients still parted by 0.11% at tt, and with the feedback DAC replaced by ideal sources as well, by the same amount, so neither settling nor the DAC circuit was the cause. Fitting each half clock on its own showed where the memory sits. I1's update in phi2 misfit by 0.037 mV rms with its own states and decision, and by 0.0047 mV once the decision of the clock before was added, with 0.078 mV for each unit of that decision. The plate of I2's DAC branch (a2a) holds that previous decision's reference at the end of phi1, and the extraction couples it to I1's shared plate and virtual ground with 0.24 fF, which gives 0.24 fF x 0.4 V / 1.28 pF = 0.075 mV. With those three couplings removed from the extracted netlist, the term was gone (0.0029 mV rms). This coupling is a second tap of the DAC feedback, not a change of the resonator, so it leaves the notch alone, but a fit without it bends the state matrix to absorb it. The loop fit now takes B' y[k-1] as a regressor (sable_notch/notch.py) and prints it (fit_previous_decision_i1_mv, 0.080 to 0.098 mV over the corners). The rest of the difference, about 0.03%, came from dmpg, the node between the damping plate's two switches. In normal mode it was never driven, so it held a copy of V2 from clock to clock and coupled it into I2's virtual ground through 0.42 fF, a third state that neither method models. A small transmission gate (s2dc, 1/2 um) now holds dmpg at vcm while test is low. With both changes, the eight runs of notch_method_check read 0.0002 to 0.023% against 0.05%, and the fit's own standard error 0.005 to 0.041% (`signoff sim signoff/modulator.toml loopfit --corner C --samples 2` at each corner, on the extraction). The extra regressor has a cost. Over 12 clocks a window in which y alternates every clock makes y[k-1] equal to -y[k], and the fit then refuses as ill-conditioned, as one ss_cold sample did with the class-AB op-amp described above.
 
 **The first decision of a loop run fell to numerical noise.** The bench clock starts low, so the comparator evaluates from time zero, and with x2 at vcm two simulator settings gave opposite first decisions and wholly different runs (the tone at tt read -6.02 dB with Gear at 10 ns and -5.75 dB with the trapezoidal rule). Starting x2 20 mV below vcm did not settle it: at tt the Gear 0.5 ns reference still set y high about 11 ns in. A trace of the first 400 ns showed why. The comparator's input samplers are open while it evaluates, so its hold capacitors float in the operating point and leak to one voltage (0.8997 V on both sides), and the x2 start never reaches them. With the StrongARM outputs released from their `.ic` at time zero, both sat at 0.739 V, balanced, until the clock's first rising edge kicked them at 10 to 11 ns, and the kick fell either way with the step. The loop benches now also start the hold capacitors at x2 and vcm (`.ic` on `xloop.xcomp.gp` and `xloop.xcomp.gn`), so the first decision sees the 20 mV and resolves low within 1 ns. Gear at 10 ns, the trapezoidal rule at 10 ns with and without `xmu=0.45` and the reference then give the same first 400 ns within 4 mV on x2, and the same 59 decisions of a 60-clock tone run at tt. The circuit itself is not at fault, because the loop takes any first decision in its stride.
 
