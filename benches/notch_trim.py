@@ -10,11 +10,10 @@ import re
 
 import numpy as np
 
-from variant import make_copy, run_bench
+from variant import ROOT, make_copy, run_bench
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 UNITS = (0.80, 0.86, 0.92, 0.98, 1.04)
-DRAWN = 0.92
 TRIM_LINE = re.compile(r"^(xci1_trim\s+vg1\s+v1\s+sky130_fd_pr__cap_mim_m3_1\s+)w=\S+\s+l=\S+", re.MULTILINE)
 TRIM_CELL = re.compile(r'^(\s*\("trim", "vg1", "v1", )[\d.]+, [\d.]+(\),)$', re.MULTILINE)
 
@@ -22,6 +21,15 @@ TRIM_CELL = re.compile(r'^(\s*\("trim", "vg1", "v1", )[\d.]+, [\d.]+(\),)$', re.
 def side_um(units):
     """Side of a square MIM of the given units, with the kit's 0.15 um edge term, on the 5 nm grid."""
     return round((5.15 * math.sqrt(units) - 0.15) / 0.005) * 0.005
+
+
+def drawn_units():
+    """Units of the trim cell as the layout table draws it."""
+    sides = re.findall(r'^\s*\("trim", "vg1", "v1", ([\d.]+), [\d.]+\),$', (ROOT / "layout" / "resonator_core.py").read_text(),
+                       re.MULTILINE)
+    if len(sides) != 1:
+        raise SystemExit("error: the trim cell was not found once in layout/resonator_core.py")
+    return ((float(sides[0]) + 0.15) / 5.15) ** 2
 
 
 def edits(side):
@@ -41,8 +49,7 @@ def edits(side):
 
 
 def main():
-    if side_um(DRAWN) != 4.79:
-        raise SystemExit("error: the drawn trim cell is no longer 4.79 um; update DRAWN")
+    drawn = drawn_units()
     table = {}
     for units in UNITS:
         side = side_um(units)
@@ -65,7 +72,7 @@ def main():
     slope, intercept = np.polyfit(units, means, 1)
     print()
     print(f"mean notch error moves by {slope:+.4f}% a unit of trim, and is zero at {-intercept / slope:.3f} units "
-          f"(drawn {DRAWN:.2f})")
+          f"(drawn {drawn:.3f})")
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The slew was set by the first stage, with the sinks close behind.** We probed the currents of I1's op-amp through its settling steps at ss_hot (a copy of the settling deck's run at that corner). In the steepest part of a step only 17 to 20 µA of the 38 µA tail reached the Miller capacitor. The virtual ground moves by only about 0.1 V, which leaves the input pair partly steered, and the mirror's gate (two 36/1.8 µm devices) lags the pair by about 3 ns. In the falling step the drive device still carried 17 µA, and 30 V/µs into the output's 2.56 pF and the 0.72 pF Miller capacitor needs about 98 µA, against 90 µA of sink. The ib node moved by about 3 mV, so the bias tree was not the limit. Current alone would need about 60 µA of tail and 105 µA of sink, over the 150 µA row.
 
-**A class-AB sink bought the slew but gave the loop a memory, so it was taken out again.** The second attempt drove the sinks class-AB. The sink gate followed o1 through three 0.18 pF MIM units and took its dc level from ib through three long nfets in series (gates at vdd, 0.3 to 1.5 MΩ), with 6 tail and 8 sink units, a 36 µm drive device and a 4 µm nulling resistor. It met the slew at every corner on the extraction (42.4, 36.8, 32.4 and 52.4 V/µs at tt, ss_cold, ss_hot and ff_cold), settled in 46.7 ns at worst and drew 136 to 140 µA. But the bleed moves charge off the sink gate while o1 swings, and that charge comes back over several clocks, so each integrator update depends on the steps before it. The loop fit's residual at tt rose from 0.0045 to 0.020 mV, and over two samples a corner notch_method_check read up to 0.11% and loopfit_standard_error up to 0.24%, with one ss_cold sample too ill-conditioned to fit. The class-A op-amp was kept and opamp_slew stays in signoff/pending. On the way, the first class-AB version oscillated as a follower at about 100 MHz, because the coupling capacitors and the 6.5 µm nulling resistor formed a third pole in the holding phase, where the integrating capacitor alone closes a loop that is nearly a follower. The stability bench now prints the margin and crossover of each op-amp's holding loop, without a row. With the class-A op-amp I1's holding loop reads 36 degrees at ss_cold, against 64 degrees and more in the integrating phase.
+**A class-AB sink bought the slew but gave the loop a memory, so it was taken out again.** The second attempt drove the sinks class-AB. The sink gate followed o1 through three 0.18 pF MIM units and took its dc level from ib through three long nfets in series (gates at vdd, 0.3 to 1.5 MΩ), with 6 tail and 8 sink units, a 36 µm drive device and a 4 µm nulling resistor. It met the slew at every corner on the extraction (42.4, 36.8, 32.4 and 52.4 V/µs at tt, ss_cold, ss_hot and ff_cold), settled in 46.7 ns at worst and drew 136 to 140 µA. But the bleed moves charge off the sink gate while o1 swings, and that charge comes back over several clocks, so each integrator update depends on the steps before it. The loop fit's residual at tt rose from 0.0045 to 0.020 mV, and over two samples a corner notch_method_check read up to 0.11% and loopfit_standard_error up to 0.24%, with one ss_cold sample too ill-conditioned to fit. The class-A op-amp was kept and opamp_slew stays in signoff/pending. A single 0.42/20 µm bleed device can't be simulated at ss, because the kit's model bin for it stops ngspice with a negative Pclm, so the attempt used three 8 µm devices in series. On the way, the first class-AB version oscillated as a follower at about 100 MHz, because the coupling capacitors and the 6.5 µm nulling resistor formed a third pole in the holding phase, where the integrating capacitor alone closes a loop that is nearly a follower. The stability bench now prints the margin and crossover of each op-amp's holding loop, without a row. With the class-A op-amp I1's holding loop reads 36 degrees at ss_cold, against 64 degrees and more in the integrating phase.
 
 **Stacked diode cascodes do not fit the supply.** On the PMOS side they need 2 × 1.25 V at ss_cold, more than 1.62 V, so the bias tree uses self-cascodes with lvt PMOS devices.
 

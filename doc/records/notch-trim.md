@@ -35,5 +35,5 @@ Not a sign-off. Schematic of clock_gen, bias_tree, opamp; runs in build/signoff/
 | 0.98 | 4.950 | -0.1209 | -0.1736 | -0.1385 | -0.1187 | -0.1379 |
 | 1.04 | 5.100 | -0.2615 | -0.3121 | -0.2769 | -0.2615 | -0.2780 |
 
-mean notch error moves by -2.4139% a unit of trim, and is zero at 0.924 units (drawn 0.92)
+mean notch error moves by -2.4139% a unit of trim, and is zero at 0.924 units (drawn 0.920)
 ```
