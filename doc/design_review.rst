@@ -32,8 +32,8 @@ the case stands in ``signoff/pending``.
      - ``testmode`` bench from rest at every corner; ``make testmode-mismatch``
        (30 samples at ss_cold, lists any sample whose y never toggles); the model
        runs at forced offsets
-     - testmode run at every corner; ``make testmode-mismatch`` ran on the
-       schematic core (doc/records/testmode-mismatch.md, y toggles in all 30
+     - testmode run at every corner; ``make testmode-mismatch`` on the
+       extracted core (doc/records/testmode-mismatch.md, y toggles in all 30
        samples); the model's runs at forced offsets pending
    * - R2
      - With 12 mV of offset a notch at +0.8% locks on 1/13 of the clock and

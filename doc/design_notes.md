@@ -90,7 +90,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **With the LFSR held at its seed, the 0.40-unit test DAC lands inside the window at tt.** The free-running LFSR entered test mode at whatever state the run had reached, so each run saw a different dither. Replayed from the seed, the 300-clock runs read 39.4% and 61.8% at tt, 40.2% and 63.7% at ss_cold, 39.9% and 63.6% at ss_hot and 39.5% and 60.6% at ff_cold (`signoff sim signoff/modulator.toml testmode` at each corner). The window of the bench is still clocks 200 to 300, and whether the envelope has settled there is not yet shown.
 
-**Test mode starts from rest and keeps oscillating in every mismatch sample at ss_cold.** `make testmode-mismatch` ran the whole circuit in test mode from rest over 30 mismatch samples at ss_cold (doc/records/testmode-mismatch.md, on the schematic core before it was drawn). y toggled in every sample, with swings of 39.0 to 41.1% (I1) and 63.3 to 64.8% (I2) over clocks 200 to 300, so the mismatch moves the relay's amplitude by under 2 points. The loop fit reads the constant charge that each integrator takes every clock, which is the switch charge with the op-amp offsets. Referred to x2 through k1 it is 5.8 to 6.5 mV at ss_cold and 0.4 to 6.5 mV over the eight samples it ran at the four corners on the extracted core. With the comparator's own offset (sigma 1.86 mV) that leaves the effective offset well inside the 15 mV budget. The relay's difference equations show why that is harmless. Test mode applies the test DAC's charge at once, so from rest x2 rings up to about 36% of the swing (140 mV) within 30 clocks, far past any offset of this size, and once it oscillates an offset e only shifts the switching level of a 230 mV swing. That moves the duty of y and the swing by about e/A, and the frequency only in second order. The own row on the effective offset with switch charge in every sample comes with the model's block runs.
+**Test mode starts from rest and keeps oscillating in every mismatch sample at ss_cold.** `make testmode-mismatch` ran the whole circuit in test mode from rest over 30 mismatch samples at ss_cold. On the schematic core, before it was drawn, y toggled in every sample, with swings of 39.0 to 41.1% (I1) and 63.3 to 64.8% (I2) over clocks 200 to 300. On the extracted core with its damping gate held at vcm in normal mode (doc/records/testmode-mismatch.md) y again toggled in every sample, with swings of 36.3 to 39.8% and 57.0 to 61.4%, so the mismatch moves the relay's amplitude by under 5 points. The loop fit reads the constant charge that each integrator takes every clock, which is the switch charge with the op-amp offsets. Referred to x2 through k1 it is 5.8 to 6.5 mV at ss_cold and 0.4 to 6.5 mV over the eight samples it ran at the four corners on the extracted core. With the comparator's own offset (sigma 1.86 mV) that leaves the effective offset well inside the 15 mV budget. The relay's difference equations show why that is harmless. Test mode applies the test DAC's charge at once, so from rest x2 rings up to about 36% of the swing (140 mV) within 30 clocks, far past any offset of this size, and once it oscillates an offset e only shifts the switching level of a 230 mV swing. That moves the duty of y and the swing by about e/A, and the frequency only in second order. The own row on the effective offset with switch charge in every sample comes with the model's block runs.
 
 **The test-mode envelope seemed to creep up over the 300-clock run.** In the first landing the peak of I2 in each 30-clock block rose from 61 to 75% between clocks 60 and 300. Runs of 1000 clocks with the LFSR held at its seed (`make testmode-long`, on the schematic core and again on the extraction) show the envelope settling within about 150 clocks, as a Q near 10 predicts, and then wandering by about 3 points from block to block as the dither lines up with the relay or against it. Across clocks 200 to 1000 the peak of the second half differs from the first by -2.0 to +1.7 points. So the creep was the dither's random walk, which the free-running LFSR made different in every run, and not a damping below its design value. The bench judges clocks 200 to 300 and prints that growth beside the swing. Its osc_khz counts about seven cycles there and resolves only one clock in 92, about 1.1% (456.5 or 451.6 kHz), so it cannot hold the model's frequency to 1% by itself; over clocks 200 to 1000 the same count reads 455.1 kHz at tt and 454.5 kHz at ss_cold.
 
