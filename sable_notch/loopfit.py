@@ -32,7 +32,13 @@ def simulate(deck, name, header, netlist, folder):
     """Runs one composed deck in folder; any ngspice error fails the bench."""
     path = folder / f"{name}.sp"
     path.write_text(compose(deck, header, netlist))
-    log = folder / f"{name}.log"
+    run_ngspice(path, folder)
+
+
+def run_ngspice(path, folder):
+    """ngspice in batch mode on a deck in folder; an error line or a bad exit fails."""
+    path = Path(path)
+    log = folder / f"{path.stem}.log"
     with log.open("w") as handle:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     errors = [line for line in log.read_text(errors="replace").splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]

@@ -1,0 +1,74 @@
+* sable-notch coefficient circuit: the loop's blocks with every core net held by a source
+
+* Instance order as in modulator_loop up to the comparator, so that a mismatch sample
+* draws the same devices as the loop benches do. The clock generator drives only the
+* comparator's latch, on phase nets of its own; its clock stays low in the ac and dc runs.
+.subckt coefficient_core vdd vss vin vcm ibias clk inn1 out1 inn2 out2 v1 vg1 v2 vg2
++ dac1 dac2 dact dith test testb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db x2 y
+xclock clk idle_phi1 idle_phi1b idle_phi1d idle_phi1db idle_phi2 idle_phi2b idle_phi2d idle_phi2db
++ latch vdd vss clock_gen
+xbias ibias ib1 ib2 vdd vss bias_tree
+xop1 vcm inn1 out1 ib1 vdd vss opamp
+xop2 vcm inn2 out2 ib2 vdd vss opamp
+xcore vin vcm v1 vg1 v2 vg2 dac1 dac2 dact dith test testb
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss resonator_core
+xcomp x2 vcm latch y yb vdd vss comparator
+cw_latch latch vss 15f
+cy y vss 55f
+cyb yb vss 10f
+.ends coefficient_core
+
+* supply, reference and bias as in the loop benches
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+xcoef vdd 0 vin vcm ibias clk inn1 out1 inn2 out2 v1 vg1 v2 vg2 dac1 dac2 dact dith test testb
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db x2 y coefficient_core
+
+* 6 MHz clock through 100 ohm, low at time zero, as in the loop benches
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 82.33335n 166.6667n)
+rclk clk_s clk 100
+
+* comparator input through the I2 op-amp's output impedance
+vx2 x2_s 0 pwl(0 0.9 1 0.9)
+rx2 x2_s x2 2k
+cx2 x2 0 1p
+
+* op-amps in a dc loop: the inverting input follows the output less ctl
+vctl ctl 0 dc 0 ac 0
+einn1 inn1 0 out1 ctl 1
+einn2 inn2 0 out2 ctl 1
+
+* Without a start at vcm every operating point needs gmin stepping, five times as long.
+.nodeset v(out1)=0.9 v(inn1)=0.9 v(out2)=0.9 v(inn2)=0.9
+
+* normal mode
+vtest test 0 0
+vtestb testb 0 {vdd}
+
+* phase lines, each pair set by one select source
+vsel1 sel1 0 0
+vsel1d sel1d 0 0
+vsel2 sel2 0 0
+vsel2d sel2d 0 0
+bphi1 phi1 0 v = v(sel1)*v(vdd)
+bphi1b phi1b 0 v = (1 - v(sel1))*v(vdd)
+bphi1d phi1d 0 v = v(sel1d)*v(vdd)
+bphi1db phi1db 0 v = (1 - v(sel1d))*v(vdd)
+bphi2 phi2 0 v = v(sel2)*v(vdd)
+bphi2b phi2b 0 v = (1 - v(sel2))*v(vdd)
+bphi2d phi2d 0 v = v(sel2d)*v(vdd)
+bphi2db phi2db 0 v = (1 - v(sel2d))*v(vdd)
+
+* plate nets and virtual grounds held at vcm, each with its own ac drive
+vv1 v1 0 dc 0.9 ac 0
+vv2 v2 0 dc 0.9 ac 0
+vvin vin 0 dc 0.9 ac 0
+vdac1 dac1 0 dc 0.9 ac 0
+vdac2 dac2 0 dc 0.9 ac 0
+vdact dact 0 dc 0.9 ac 0
+vdith dith 0 dc 0.9 ac 0
+vvg1 vg1 0 dc 0.9 ac 0
+vvg2 vg2 0 dc 0.9 ac 0
