@@ -11,7 +11,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout array-png test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch testmode-long notch-extraction run-times method-check crossed-corners clean
+.PHONY: all netlists layout array-png test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch testmode-long notch-extraction run-times method-check crossed-corners testcode-mapping clean
 
 all: netlists
 
@@ -169,6 +169,16 @@ crossed-corners: netlists
 	$(PYTHON) benches/crossed_corners.py run $(CROSSED_RUNS) || true
 	mkdir -p doc/records && { echo "Made by \`make $@\`, $$(date -u +%Y-%m-%d)."; echo; } > doc/records/$@.md
 	$(PYTHON) benches/crossed_corners.py record $(CROSSED_RUNS) >> doc/records/$@.md
+
+# the test code's fixed mapping, fitted over the model's test code at 25 notch shifts from
+# -1.5 to +1.5% and 7 offsets from -15 to +15 mV, two runs at a time (under a minute)
+PARAMS ?= tests/cases/model_typical.params
+TEST_LOGIC ?= rtl/test_logic.sv
+testcode-mapping:
+	rm -rf build/testcode-mapping
+	mkdir -p build/testcode-mapping doc/records
+	$(PYTHON) -m sable_notch.mapping $(PARAMS) --test-logic $(TEST_LOGIC) --jobs 2 --folder build/testcode-mapping \
+		--out sable_notch/testcode_mapping.txt --record doc/records/$@.md
 
 clean:
 	rm -rf build
