@@ -366,7 +366,8 @@ def testcode_error_pct(params, mapping, model=None):
     A model compiled in a temporary folder is used when none is given.
     """
     if model is None:
-        model = LoopModel(tempfile.mkdtemp(prefix="sable_notch_model_"))
+        with tempfile.TemporaryDirectory(prefix="sable_notch_model_") as scratch:
+            return testcode_error_pct(params, mapping, LoopModel(scratch))
     return max((check.error_pct for check in testcode_checks(params, mapping, model)), key=abs)
 
 
@@ -380,17 +381,16 @@ def main(argv=None):
 
     params = read_params(args.params)
     mapping = read_mapping(args.mapping)
-    folder = args.folder or tempfile.mkdtemp(prefix="sable_notch_model_")
-    model = LoopModel(folder, args.test_logic)
-
-    resonance = notch(params)
-    print_figure("notch_khz", resonance.frequency_hz / 1e3)
-    print_figure("notch_error_pct", resonance.error_pct)
-    print_figure("effective_offset_mv", 1e3 * effective_offset_v(params))
-    print_figure("sndr_db", model.sndr_db(params))
-    checks = testcode_checks(params, mapping, model)
-    print_figure("test_code", checks[0].code)
-    print_figure("testcode_error_pct", max(abs(check.error_pct) for check in checks))
+    with tempfile.TemporaryDirectory(prefix="sable_notch_model_") as scratch:
+        model = LoopModel(args.folder or scratch, args.test_logic)
+        resonance = notch(params)
+        print_figure("notch_khz", resonance.frequency_hz / 1e3)
+        print_figure("notch_error_pct", resonance.error_pct)
+        print_figure("effective_offset_mv", 1e3 * effective_offset_v(params))
+        print_figure("sndr_db", model.sndr_db(params))
+        checks = testcode_checks(params, mapping, model)
+        print_figure("test_code", checks[0].code)
+        print_figure("testcode_error_pct", max(abs(check.error_pct) for check in checks))
 
 
 if __name__ == "__main__":

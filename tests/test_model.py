@@ -218,8 +218,8 @@ def test_typical_sndr_at_least_55_db(model, typical):
 
 
 @pytest.mark.xfail(strict=True, reason="expectation was wrong: the typical set reads 62.5 dB with the tone at "
-                   "phase zero; over six tone phases it reads 60.3 to 62.2 dB, as the ideal loop of "
-                   "tests/synthetic.py does (60.9 to 62.1 dB) with the same SNDR function")
+                   "phase zero and 59.9 to 62.5 dB over six tone phases, and the ideal loop of tests/synthetic.py "
+                   "reads 60.3 to 62.8 dB with the same SNDR function, so 62 dB lies inside the loop's own spread")
 def test_typical_sndr_at_most_62_db(model, typical):
     assert model.sndr_db(typical) <= 62
 
@@ -347,6 +347,32 @@ def test_garbled_mapping_fails(tmp_path, text, message):
 
 def test_testcode_error_of_the_generated_mapping(model, typical):
     assert abs(loop.testcode_error_pct(typical, read_mapping(), model)) <= 0.5
+
+
+class StubModel:
+    """Gives the code of each k1 k2 scale from a table, in place of a model run."""
+
+    def __init__(self, typical, codes):
+        self.typical = typical
+        self.codes = codes
+
+    def test_code(self, params):
+        scale = round((params["k1"] / self.typical["k1"]) ** 2, 6)
+        return self.codes[scale]
+
+
+@pytest.mark.parametrize("codes, worst", [
+    ({1.0: 620, 1.02: 628, 0.98: 612}, 628),
+    ({1.0: 620, 1.02: 627, 0.98: 611}, 611),
+])
+def test_testcode_error_picks_the_worst_of_both_signs(typical, codes, worst):
+    # an exact mapping of the three notches at codes 620, 627 and 612, so one code off reads worst
+    notches = {scale: notch(with_product_scale(typical, scale)).frequency_hz for scale in codes}
+    mapping = fit_mapping([620, 627, 612], [notches[1.0], notches[1.02], notches[0.98]])
+    scale = next(scale for scale, code in codes.items() if code == worst)
+    expected = float(mapping_error_pct(mapping, worst, notches[scale]))
+    assert abs(expected) > 0.1
+    assert loop.testcode_error_pct(typical, mapping, StubModel(typical, codes)) == pytest.approx(expected, rel=1e-12)
 
 
 def test_mapping_that_ignores_the_code_fails(model, typical):

@@ -154,3 +154,11 @@ Rejected points come from the truncation-error test, not from Newton failures, s
 **The short damping net first failed DRC.** KLayout reported capm.2b_a (1.2 µm from the bottom plate to other metal 3) and Magic capm.11, because the metal 3 landing pads of the plate's via stacks sat 0.41 µm above the bottom plate. The capacitor now sits 1.35 µm below the pads and is reached by a metal 4 bar.
 
 **The draws of the core's devices could not be printed once the core was extracted.** The notch and loop-fit decks named five core devices to prove that both decks drew the same mismatch, and the extraction renumbers devices. Both decks now print only the draws of the clock generator, bias tree and op-amps, which come before the core in the same order in both decks.
+
+## Loop model
+
+**The model's noise took 60% of a tone run in Icarus.** The first model drew its noise from a splitmix64 generator and Box-Muller, written out in 64-bit vectors, and 66560 tone clocks took 3.0 s, 1.8 s of it in the generator, because Icarus works each 64-bit multiply on four-state vectors. The noise now comes from `$dist_normal`, the standard's own generator, as an integer draw of standard deviation 10^6 scaled back to one sigma. The same run takes 1.5 s, and a whole model sample (the SNDR run and three test-mode runs) about 3 s.
+
+**Icarus 13 refused parts of the first model.** It does not elaborate unpacked array parameters or `inside`, and a `case` on a string stopped vvp with an operand-width error. Its `$fscanf` with `%d` also takes `x` as a number, so a driven input of "1 x" ran with the dither at 0. The parameter names are now a string variable, the modes an if chain, and the driven input is read a line at a time as words that must be exactly 0 or 1.
+
+**The typical set reads 62.5 dB, over the 62 dB its known-answer test expected.** The SNDR of a one-bit loop moves with the tone's phase. Over six phases of the -6 dBFS tone the model reads 59.9 to 62.5 dB and the ideal loop of tests/synthetic.py 60.3 to 62.8 dB with the same SNDR function, against the plan's 59 to 61.6 dB from planning arithmetic. The SNDR run keeps the tone at phase zero, and the 62 dB bound stays in tests/test_model.py as a listed miss. The 55 dB floor and the k1 fault (45.7 dB, under 50 dB) are held.
