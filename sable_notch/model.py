@@ -269,7 +269,7 @@ class LoopModel:
         work = Path(tempfile.mkdtemp(prefix="drive_", dir=self.folder))
         lines = [f"{int(a > 0)} {int(b > 0)}" for a, b in zip(y, dither)]
         (work / "drive.txt").write_text("\n".join(lines) + "\n")
-        _, run = self.run(params, "driven", x1=float(x1), x2=float(x2), y_previous=int(y_previous),
+        self.run(params, "driven", x1=float(x1), x2=float(x2), y_previous=int(y_previous),
                           **{"in": str(work / "drive.txt"), "out": str(work / "states.txt")})
         return read_rows(work / "states.txt", 2, y.size, "driven run")
 

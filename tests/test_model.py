@@ -228,6 +228,55 @@ def test_k1_fault_drops_the_sndr_under_50_db(model):
     assert model.sndr_db(read_params(case("model_k1_fault.params"))) < 50
 
 
+def reference_loop(params, clocks, u=None, dither=None):
+    """The model's difference equations in Python, noise off: y and the states after each clock."""
+    clip = np.clip
+    x1 = x2 = 0.0
+    previous = -1.0
+    decisions, states = [], []
+    for n in range(clocks):
+        y = 1.0 if x2 > params["vth"] + params["vhys"] * previous else -1.0
+        if dither is None:
+            step1 = ((params["p1"] - 1) * x1 - params["k1"] * x2 - params["d1"] * y + params["b"] * u[n]
+                     + params["q1"] * previous + params["c1"])
+        else:
+            step1 = ((params["p1"] - 1) * x1 - params["k1"] * x2 + params["g"] * dither[n]
+                     + params["q1"] * previous + params["c1t"])
+        x1 = clip(x1 + (1 - params["s1"]) * step1, params["lo1"], params["hi1"])
+        if dither is None:
+            step2 = ((params["p2"] - 1) * x2 + params["k2"] * x1 - params["d2"] * y + params["q2"] * previous
+                     + params["c2"])
+        else:
+            step2 = ((params["p2"] - 1) * x2 + params["k2"] * x1 + params["t"] * y - params["dmp"] * x2
+                     + params["q2"] * previous + params["c2t"])
+        x2 = clip(x2 + (1 - params["s2"]) * step2, params["lo2"], params["hi2"])
+        previous = y
+        decisions.append(y)
+        states.append((x1, x2))
+    return np.array(decisions), np.array(states)
+
+
+def test_tone_run_follows_the_equations(model, quiet):
+    # every term at a value of its own, so a swapped or dropped term shows
+    params = dict(quiet, p1=0.999, p2=0.998, q1=3e-3, q2=-2e-3, c1=1e-3, c2=-1.5e-3, s1=0.01, s2=0.02,
+                  vth=4e-3, vhys=2e-3, lo1=-0.3, hi1=0.25)
+    clocks = 3000
+    u = 0.3 * np.sin(2 * np.pi * 455e3 * (1e-6 + np.arange(clocks) / CLOCK_HZ) + 0.4)
+    bits = model.tone_bits(params, clocks, 0.3, 455e3, t0_s=1e-6, phase=0.4)
+    expected, states = reference_loop(params, clocks, u=u)
+    assert np.max(states[:, 0]) == 0.25 and np.min(states[:, 0]) == -0.3
+    assert np.array_equal(bits, expected)
+
+
+def test_test_mode_follows_the_equations(model, quiet):
+    params = dict(quiet, p1=0.999, p2=0.998, q1=3e-3, q2=-2e-3, c1t=1e-3, c2t=-1.5e-3, s1=0.01, s2=0.02,
+                  vth=4e-3, vhys=2e-3)
+    run = model.test_run(params)
+    decisions, states = reference_loop(params, 2000, dither=run.dither)
+    assert np.array_equal(run.y[:2000], decisions)
+    assert np.allclose(run.states[:2000], states, rtol=0, atol=1e-12)
+
+
 def test_tone_run_repeats_and_follows_the_seed(model, typical):
     first = model.tone_bits(typical, 300, 0.2, 455e3)
     assert np.array_equal(first, model.tone_bits(typical, 300, 0.2, 455e3))
@@ -262,6 +311,21 @@ def test_test_code_from_rest(model, typical):
     assert np.count_nonzero(np.diff(run.y[-8193:]) > 0) == pytest.approx(run.code, abs=1)
     assert model.test_code(with_product_scale(typical, 1.02)) > run.code > model.test_code(
         with_product_scale(typical, 0.98))
+
+
+@pytest.mark.parametrize("offset_mv", [-20.0, 20.0])
+@pytest.mark.parametrize("scale", [0.98, 1.02])
+def test_relay_starts_from_rest_with_offset(model, typical, offset_mv, scale):
+    shifted = with_offset(with_product_scale(typical, scale), offset_mv * 1e-3)
+    code = model.test_code(shifted)
+    assert code > 0
+    assert abs(mapping_error_pct(read_mapping(), code, notch(shifted).frequency_hz)) <= 0.5
+
+
+def test_relay_sticks_at_30_mv_without_the_dither(model, typical):
+    offset = with_offset(typical, 30e-3)
+    assert model.test_code(dict(offset, g=0.0)) == 0
+    assert model.test_code(offset) > 600
 
 
 def test_driven_model_replays_its_own_states_exactly(model, typical):
