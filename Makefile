@@ -117,15 +117,20 @@ testmode-long: netlists
 	done
 	echo '```' >> doc/records/$@.md
 
-# one tone, one test-mode, one notch and one lfsr run, one after the other on one core at tt;
-# the CPU time counts ngspice and the post, and the load average says how busy the machine was
+# one run of each loop and sample bench at tt, and the model at ss_hot too, one after the other
+# on one core; the CPU time counts ngspice, Icarus and the post, and the load average says how
+# busy the machine was. The last lines are the sum of counts times alone-times.
+RUN_TIMES = tone:tt testmode:tt notch:tt loopfit:tt lfsr:tt model:tt model:ss_hot
 run-times: netlists
 	$(RECORD)
-	for bench in tone testmode notch lfsr; do \
-		echo "$$bench, load average $$(cut -d' ' -f1-3 /proc/loadavg) on $$(nproc) cores:" | tee -a doc/records/$@.md; \
-		{ TIMEFORMAT="$$bench: %0R s wall, %0U s CPU"; time signoff sim signoff/modulator.toml $$bench --corner tt \
-			--samples 0 -j 1 --out build/run-times/$$bench | grep -E "=|^row "; } 2>&1 | tee -a doc/records/$@.md; \
+	for run in $(RUN_TIMES); do \
+		bench=$${run%%:*}; corner=$${run#*:}; \
+		echo "$$bench at $$corner, load average $$(cut -d' ' -f1-3 /proc/loadavg) on $$(nproc) cores:" | tee -a doc/records/$@.md; \
+		{ TIMEFORMAT="$$bench $$corner: %0R s wall, %0U s CPU"; time signoff sim signoff/modulator.toml $$bench \
+			--corner $$corner --samples 0 -j 1 --out build/run-times/$${bench}_$$corner | grep -E "=|^row "; } 2>&1 \
+			| tee -a doc/records/$@.md; \
 	done
+	$(PYTHON) benches/run_budget.py doc/records/$@.md | tee -a doc/records/$@.md
 	echo '```' >> doc/records/$@.md
 
 # tone and test mode at tt and ss_cold against the same decks at Gear, 0.5 ns and reltol=1e-4
@@ -171,14 +176,16 @@ crossed-corners: netlists
 	$(PYTHON) benches/crossed_corners.py record $(CROSSED_RUNS) >> doc/records/$@.md
 
 # the test code's fixed mapping, fitted over the model's test code at 25 notch shifts from
-# -1.5 to +1.5% and 7 offsets from -15 to +15 mV, two runs at a time (under a minute)
-PARAMS ?= tests/cases/model_typical.params
-TEST_LOGIC ?= rtl/test_logic.sv
-testcode-mapping:
-	rm -rf build/testcode-mapping
-	mkdir -p build/testcode-mapping doc/records
-	$(PYTHON) -m sable_notch.mapping $(PARAMS) --test-logic $(TEST_LOGIC) --jobs 2 --folder build/testcode-mapping \
-		--out sable_notch/testcode_mapping.txt --record doc/records/$@.md
+# -1.5 to +1.5% and 7 offsets from -15 to +15 mV, two runs at a time (under a minute), on the
+# block parameters of the nominal model bench at tt
+MAPPING_RUNS = build/testcode-mapping
+testcode-mapping: netlists
+	rm -rf $(MAPPING_RUNS)
+	mkdir -p $(MAPPING_RUNS) doc/records
+	signoff sim signoff/modulator.toml model --corner tt --samples 0 -j 1 --out $(MAPPING_RUNS)/blocks \
+		> $(MAPPING_RUNS)/blocks.log
+	$(PYTHON) -m sable_notch.mapping $(MAPPING_RUNS)/blocks/spec/model/tt/model.params --test-logic rtl/test_logic.sv \
+		--jobs 2 --folder $(MAPPING_RUNS)/sweep --out sable_notch/testcode_mapping.txt --record doc/records/$@.md
 
 clean:
 	rm -rf build

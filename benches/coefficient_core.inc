@@ -1,4 +1,4 @@
-* sable-notch coefficient circuit: the loop's blocks with every core net held by a source
+* sable-notch coefficient circuit: the loop's blocks, their supplies and the phase lines set by selects
 
 * Instance order as in modulator_loop up to the comparator, so that a mismatch sample
 * draws the same devices as the loop benches do. The clock generator drives only the
@@ -24,9 +24,6 @@ vcm vcm 0 0.9
 ibias vdd ibias 10u
 ribias vdd ibias 10meg
 
-xcoef vdd 0 vin vcm ibias clk inn1 out1 inn2 out2 v1 vg1 v2 vg2 dac1 dac2 dact dith test testb
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db x2 y coefficient_core
-
 * 6 MHz clock through 100 ohm, low at time zero, as in the loop benches
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 82.33335n 166.6667n)
 rclk clk_s clk 100
@@ -35,14 +32,6 @@ rclk clk_s clk 100
 vx2 x2_s 0 pwl(0 0.9 1 0.9)
 rx2 x2_s x2 2k
 cx2 x2 0 1p
-
-* op-amps in a dc loop: the inverting input follows the output less ctl
-vctl ctl 0 dc 0 ac 0
-einn1 inn1 0 out1 ctl 1
-einn2 inn2 0 out2 ctl 1
-
-* Without a start at vcm every operating point needs gmin stepping, five times as long.
-.nodeset v(out1)=0.9 v(inn1)=0.9 v(out2)=0.9 v(inn2)=0.9
 
 * normal mode
 vtest test 0 0
@@ -61,14 +50,3 @@ bphi2 phi2 0 v = v(sel2)*v(vdd)
 bphi2b phi2b 0 v = (1 - v(sel2))*v(vdd)
 bphi2d phi2d 0 v = v(sel2d)*v(vdd)
 bphi2db phi2db 0 v = (1 - v(sel2d))*v(vdd)
-
-* plate nets and virtual grounds held at vcm, each with its own ac drive
-vv1 v1 0 dc 0.9 ac 0
-vv2 v2 0 dc 0.9 ac 0
-vvin vin 0 dc 0.9 ac 0
-vdac1 dac1 0 dc 0.9 ac 0
-vdac2 dac2 0 dc 0.9 ac 0
-vdact dact 0 dc 0.9 ac 0
-vdith dith 0 dc 0.9 ac 0
-vvg1 vg1 0 dc 0.9 ac 0
-vvg2 vg2 0 dc 0.9 ac 0

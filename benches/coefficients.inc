@@ -1,5 +1,27 @@
 * sable-notch coefficient runs: charge transfers of the core and op-amp gains over the swing
 
+xcoef vdd 0 vin vcm ibias clk inn1 out1 inn2 out2 v1 vg1 v2 vg2 dac1 dac2 dact dith test testb
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db x2 y coefficient_core
+
+* op-amps in a dc loop: the inverting input follows the output less ctl
+vctl ctl 0 dc 0 ac 0
+einn1 inn1 0 out1 ctl 1
+einn2 inn2 0 out2 ctl 1
+
+* Without a start at vcm every operating point needs gmin stepping, five times as long.
+.nodeset v(out1)=0.9 v(inn1)=0.9 v(out2)=0.9 v(inn2)=0.9
+
+* plate nets and virtual grounds held at vcm, each with its own ac drive
+vv1 v1 0 dc 0.9 ac 0
+vv2 v2 0 dc 0.9 ac 0
+vvin vin 0 dc 0.9 ac 0
+vdac1 dac1 0 dc 0.9 ac 0
+vdac2 dac2 0 dc 0.9 ac 0
+vdact dact 0 dc 0.9 ac 0
+vdith dith 0 dc 0.9 ac 0
+vvg1 vg1 0 dc 0.9 ac 0
+vvg2 vg2 0 dc 0.9 ac 0
+
 .control
 set numdgt=15
 echo "op-amp transfer" > coefficients.txt

@@ -6,7 +6,7 @@ sable-notch model block runs: resonator coefficients and op-amp output limits
 set numdgt=15
 
 * op-amp output against its input, far past the swing, for its output limits
-dc vctl -0.98 0.98 0.01
+dc vctl -0.98 0.98 0.02
 let ctl = v(ctl)
 let output1 = v(out1)
 let input1 = v(inn1)

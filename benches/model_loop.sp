@@ -1,11 +1,11 @@
-sable-notch model block runs: a clock and a half of the loop in test mode, and the integrators' noise
+sable-notch model block runs: a clock and a half of the loop in test mode
 .include spice/sable_notch.spice
 .include benches/ports.inc
 
 * test mode, input at vcm
 vtest test_s 0 {vdd}
 rtest test_s test 1k
-vsig sig 0 dc 0.9 ac 1
+vsig sig 0 0.9
 rin sig vin 1k
 
 * Dither held low, so I1 takes the same dither step every clock.
@@ -26,25 +26,6 @@ cy y 0 55f
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
-set supply = "$&supply"
-
-* Noise of each integrator in its integrating phase: clk low at the operating point
-* gives phi2, where I1 integrates, and clk high gives phi1, where I2 does.
-noise v(xloop.v1) vsig dec 10 1k 1g
-let integrated1 = noise2.onoise_total
-set integrated1 = "$&integrated1"
-alter @vclk[pulse] = [ $supply 0 10n 1n 1n 82.33335n 166.6667n ]
-noise v(xloop.v2) vsig dec 10 1k 1g
-let integrated2 = noise4.onoise_total
-set integrated2 = "$&integrated2"
-alter @vclk[pulse] = [ 0 $supply 10n 1n 1n 82.33335n 166.6667n ]
-let integrated1 = $integrated1
-let integrated2 = $integrated2
-echo "integrator noise" > noise.txt
-print integrated1 integrated2 >> noise.txt
-
 * one I2 update from the start, then a whole clock
 save v(y) v(xloop.v1) v(xloop.v2)
 tran 10n 261n

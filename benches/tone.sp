@@ -1,4 +1,4 @@
-sable-notch tone bench: 455 kHz at -6 dBFS through 1 kohm, 450 clocks, whole circuit
+sable-notch tone run: 455 kHz at -6 dBFS through 1 kohm, 450 clocks, whole circuit
 .include spice/sable_notch.spice
 .include benches/ports.inc
 
@@ -41,7 +41,7 @@ run
 let pwr = v(vdd)*(-i(vdd)) + v(vcm)*(v(vcm_s)-v(vcm))/50 + v(vrefp)*(v(vrefp_s)-v(vrefp))/50 + v(vrefn)*(v(vrefn_s)-v(vrefn))/50 + v(ibias)*(10u+(v(vdd)-v(ibias))/10meg) + v(clk)*(v(clk_s)-v(clk))/100
 meas tran pavg avg pwr from=8.3333u to=75u
 let power_mw = pavg*1000
-echo "power_mw = $&power_mw"
+echo "power_mw = $&power_mw" > power.txt
 let v1 = v(xloop.v1)
 let v2 = v(xloop.v2)
 wrdata tone.txt y v1 v2

@@ -14,7 +14,7 @@ from .notch import NotchError
 from .waveform import WaveformError, print_figure, read, run_command, to_bits
 from .ports import clock
 
-DECKS = ("model_blocks", "model_comparator", "model_loop")
+DECKS = ("model_blocks", "model_noise", "model_comparator", "model_loop")
 
 # plate nets whose levels the loop sets, in the order of the input matrices
 INPUT_NETS = ("vin", "dac1", "dac2", "dact", "dith")
@@ -35,8 +35,9 @@ THRESHOLD_RANGE_V = 0.02
 # the last part of each integrating phase, over which the settling error is read
 SETTLING_WINDOW_S = 5e-9
 
-# the integrating phase's noise, doubled for the sampling phase, whose switches put about
-# the same kT/C on the same capacitors
+# The integrating phase's output noise, doubled for the sampling phase, whose switches put
+# about the same kT/C on the same capacitors. ngspice has no periodic noise analysis, so
+# this is an estimate.
 NOISE_PHASES = 2
 
 
