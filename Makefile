@@ -111,7 +111,7 @@ testmode-long: netlists
 	for corner in tt ss_cold; do \
 		echo "$$corner:" | tee -a doc/records/$@.md; \
 		$(PYTHON) -m sable_notch.testmode $(LONG_RUNS)/$$corner/spec/testmode_long/$$corner/testmode.txt \
-			--threshold 0.8 --from-s 3.33333e-5 | tee -a doc/records/$@.md; \
+			--threshold 0.8 --first-clock 200 --clocks 800 | tee -a doc/records/$@.md; \
 		$(PYTHON) benches/testmode_long.py envelope \
 			$(LONG_RUNS)/$$corner/spec/testmode_long/$$corner/testmode.txt | tee -a doc/records/$@.md; \
 	done

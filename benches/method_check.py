@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sable_notch.ports import clock  # noqa: E402
-from sable_notch.testmode import swing_pct  # noqa: E402
+from sable_notch.testmode import phase_end_record, phase_ends, swing_pct  # noqa: E402
 from sable_notch.tone import tone_dbfs  # noqa: E402
 from sable_notch.waveform import WaveformError, clock_instants, print_figure, read, to_bits  # noqa: E402
 
@@ -28,8 +28,10 @@ METHOD = re.compile(r"^\.option method=.*\n\.tran (\S+) (\S+)$", re.MULTILINE)
 CLOCK_HZ = 6e6
 TONE_FIRST_S = 8.468333e-6
 TONE_SAMPLES = 400
-SWING_FROM_S = 3.33333e-5
-FIRST_DECISION_S = clock(ROOT / "benches" / "ports.inc")[1] + 0.75 / CLOCK_HZ
+SWING_FIRST_CLOCK = 200
+SWING_CLOCKS = 100
+PERIOD_S, FIRST_RISE_S = clock(ROOT / "benches" / "ports.inc")
+FIRST_DECISION_S = FIRST_RISE_S + 0.75 / CLOCK_HZ
 
 
 def reference_deck(text):
@@ -73,9 +75,11 @@ def compare(reference, run, bench):
                            455e3, CLOCK_HZ) for wave in (reference, run)]
         print_figure("tone_difference_db", tones[1] - tones[0])
     else:
-        for column in ("v1", "v2"):
-            swings = [swing_pct(wave, column, 0.9, 0.4, SWING_FROM_S) for wave in (reference, run)]
-            print_figure(f"{column}_swing_difference_points", swings[1] - swings[0])
+        ends = phase_ends(PERIOD_S, FIRST_RISE_S, SWING_FIRST_CLOCK, SWING_CLOCKS)
+        records = [phase_end_record(wave, ends, 0.8) for wave in (reference, run)]
+        for name, column in (("v1", "x1"), ("v2", "x2")):
+            swings = [swing_pct(getattr(record, column), 0.4) for record in records]
+            print_figure(f"{name}_swing_difference_points", swings[1] - swings[0])
 
 
 def main(argv=None):

@@ -6,18 +6,19 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from variant import ROOT, printed
+from variant import ROOT, post_values
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 PLAN_BUDGET_PCT = 0.1
 
 
 def notch_khz(corner, schematic, out):
+    folder = out / (corner + "_schematic" * schematic)
     command = ["signoff", "sim", "signoff/modulator.toml", "notch", "--corner", corner, "--samples", "0", "-j", "1",
-               "--out", str(out / (corner + "_schematic" * schematic))] + ["--schematic"] * schematic
+               "--out", str(folder)] + ["--schematic"] * schematic
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    value = printed(done.stdout, "notch", corner, "notch_khz")
-    if done.returncode != 0 or not value:
+    value = post_values(folder, "notch", corner, "notch_khz")
+    if done.returncode != 0 or len(value) != 1:
         raise SystemExit(f"notch_extraction: the {'schematic' if schematic else 'extracted'} run at {corner} "
                          f"printed no notch_khz:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return value[0]

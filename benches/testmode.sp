@@ -27,7 +27,7 @@ cy y 0 50f
 * so the first decision sees x2 20 mV low and gives y low, as the cell's latch starts.
 .ic v(xloop.xcomp.gp)=0.88 v(xloop.xcomp.gn)=0.9
 
-.save v(y) v(xloop.v1) v(xloop.v2)
+.save v(y) v(xloop.v1) v(xloop.v2) v(vcm) v(dither) v(xloop.xcomp.latchc) v(xloop.xcomp.gp) v(xloop.xcomp.gn)
 * The trapezoidal rule takes half the time points, but it drifts a few mV from a tight
 * reference within about 120 clocks and then flips a marginal decision, so the
 * whole-circuit runs use Gear (make method-check).
@@ -40,6 +40,9 @@ set wr_vecnames
 run
 let v1 = v(xloop.v1)
 let v2 = v(xloop.v2)
-wrdata testmode.txt y v1 v2
+let latchc = v(xloop.xcomp.latchc)
+let gp = v(xloop.xcomp.gp)
+let gn = v(xloop.xcomp.gn)
+wrdata testmode.txt y v1 v2 vcm dither latchc gp gn
 .endc
 .end

@@ -41,18 +41,26 @@ def make_copy(work, name, netlist, edit, layout_edit=None):
     return copy
 
 
-def printed(stdout, bench, corner, figure):
-    """The single value of FIGURE on signoff sim's summary line of BENCH at CORNER."""
-    line = re.search(rf"^{bench} {corner}: (.*)$", stdout, re.MULTILINE)
-    value = line and re.search(rf"\b{figure}=([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?:,|$)", line.group(1))
-    return [float(value.group(1))] if value else []
+def post_values(out, bench, corner, figure):
+    """Every value of FIGURE in the post.log of BENCH at CORNER under signoff sim's folder OUT.
+
+    The post prints every digit, where signoff's summary line keeps five.
+    """
+    log = Path(out) / "spec" / bench / corner / "post.log"
+    if not log.is_file():
+        return []
+    values = re.findall(rf"^{figure} = (.*)$", log.read_text(errors="replace"), re.MULTILINE)
+    try:
+        return [float(value) for value in values]
+    except ValueError:
+        raise SystemExit(f"error: {log}: {figure} is not a number") from None
 
 
 def run_bench(copy, bench, corners, row, count, samples=0, figure=None):
     """Runs BENCH at CORNERS and returns {corner: [values of ROW]}, COUNT values each.
 
     A row with samples has no entry in values.csv for a single run, so FIGURE, where
-    given, is read from the summary line instead.
+    given, is read from the run's post.log instead.
     """
     out = copy / "build" / "signoff" / "variant"
     command = ["signoff", "sim", "-j", "2", "--out", str(out), "signoff/modulator.toml", bench,
@@ -68,7 +76,7 @@ def run_bench(copy, bench, corners, row, count, samples=0, figure=None):
                     values[entry["where"]].append(float(entry["value"]))
     for corner in corners:
         if figure and not values[corner]:
-            values[corner] = printed(result.stdout, bench, corner, figure)
+            values[corner] = post_values(out, bench, corner, figure)
         if len(values[corner]) != count:
             print(result.stderr, end="")
             raise SystemExit(f"error: {row} at {corner} gave {len(values[corner])} figures, not {count}")

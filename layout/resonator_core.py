@@ -26,12 +26,11 @@ PLATES = {
     "ci2": ("vg2", "v2"), "k2": ("n2", "k2a"), "a2": ("n2", "a2a"), "dummy": ("vcm", "vcm"),
 }
 
-# fractional cells, side in um (w, l), from the outside in on the left and on the right;
-# the test DAC's 3.107 um is off the 5 nm grid, so it is drawn 3.105 by 3.110 um (same area within 0.03%)
+# fractional cells, side in um (w, l), from the outside in on the left and on the right
 FRACTIONAL = [
     ("trim", "vg1", "v1", 4.79, 4.79),
     ("dither", "n1", "d1a", 1.845, 1.845),
-    ("test_dac", "n2", "t2a", 3.105, 3.11),
+    ("test_dac", "n2", "t2a", 3.38, 3.38),
 ]
 
 # The damping capacitor sits under the switch row, below its two switches, because every femtofarad on

@@ -6,10 +6,11 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import coefficients
-from .notch import CLOCK_HZ, NotchError, fitted_notch
+from .notch import CLOCK_HZ, Fit, Notch, NotchError, fitted_notch
 from .waveform import print_figure, run_command
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,6 +74,28 @@ def compare_draws(loop, measured):
     return len(loop)
 
 
+@dataclass
+class MethodCheck:
+    fit: Fit
+    loop_notch: Notch
+    coefficient_notch: Notch
+
+    @property
+    def difference_pct(self):
+        """Signed, positive when the coefficient method's notch is the higher."""
+        return 100 * (self.coefficient_notch.frequency_hz / self.loop_notch.frequency_hz - 1)
+
+
+def method_check(coefficient_path, loop_path, first_s, samples, clock_hz, threshold):
+    """The coefficient record's notch against the state fit of the loop record.
+
+    The drawn core couples I2's DAC plate, which holds the previous decision's reference at the end of
+    phi1, to I1's shared plate and virtual ground (about 0.24 fF), so the fit takes y[k-1] too.
+    """
+    fit, loop_notch = fitted_notch(loop_path, first_s, samples, clock_hz, threshold, previous=True)
+    return MethodCheck(fit, loop_notch, coefficients.read(coefficient_path).notch(clock_hz))
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -99,12 +122,9 @@ def main(argv=None):
     simulate(LOOP_DECK, "loop", header, netlist, folder)
     compared = compare_draws(read_draws(folder / "draws.txt"), measured_draws)
 
-    # The drawn core couples I2's DAC plate, which holds the previous decision's reference at the end of
-    # phi1, to I1's shared plate and virtual ground (about 0.24 fF), so the loop update carries y[k-1] too.
-    fit, fitted = fitted_notch(folder / "notch.txt", args.first_s, args.samples, args.clock_hz, args.threshold,
-                               previous=True)
-    measured = coefficients.read(folder / "coefficients.txt").notch(args.clock_hz)
-    difference = 100 * (measured.frequency_hz / fitted.frequency_hz - 1)
+    check = method_check(folder / "coefficients.txt", folder / "notch.txt", args.first_s, args.samples, args.clock_hz,
+                         args.threshold)
+    fit, fitted, measured, difference = check.fit, check.loop_notch, check.coefficient_notch, check.difference_pct
 
     print(f"{compared} device draws agree between the loop and the coefficient deck")
     print_figure("fit_notch_khz", fitted.frequency_hz / 1e3)

@@ -127,12 +127,12 @@ xca2_4 n2 a2a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xca2_5 n2 a2a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xca2_6 n2 a2a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* I2 test DAC, 0.37 unit, plate a
+* I2 test DAC, 0.47 unit, plate a
 xs2tc_n vcm phi2d t2a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 fF load
 xs2tc_p vcm phi2db t2a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2tr_n dact phi1d t2a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2tr_p dact phi1db t2a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xct2 n2 t2a sky130_fd_pr__cap_mim_m3_1 w=3.107 l=3.107 $ 0.40 unit with the kit's 0.15 um edge term, for about 40% and 60% swing
+xct2 n2 t2a sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 $ 0.47 unit with the kit's 0.15 um edge term, keeps I1's half-cycle peaks clear of 30% at ff_cold
 
 * I2 plate b, shared by k2, a2 and the test DAC
 xs2nc_n vcm phi2 n2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries 20.4 units of charge

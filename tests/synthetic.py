@@ -55,3 +55,23 @@ def held_levels(first_s, clock_hz, levels, width):
         time += [start + 1e-12, start + width * period - 1e-12]
         value += [level, level]
     return np.array(time), np.array(value)
+
+
+def steps(edges, levels, first_level, ramp=10e-12):
+    """Time and value of a signal that starts at first_level and takes levels[k] at edges[k], with ramp-long edges."""
+    time, value = [0.0], [first_level]
+    previous = first_level
+    for edge, level in zip(edges, levels):
+        time += [edge - ramp / 2, edge + ramp / 2]
+        value += [previous, level]
+        previous = level
+    return np.array(time), np.array(value)
+
+
+def write_signals(path, signals, stop_s):
+    """A wrdata file of (time, value) signals on the union of their time points, up to stop_s."""
+    time = np.unique(np.concatenate([points for points, _ in signals.values()] + [[0.0, stop_s]]))
+    time = time[(time >= 0) & (time <= stop_s)]
+    columns = {"time": time}
+    columns.update({name: np.interp(time, points, values) for name, (points, values) in signals.items()})
+    return write_wrdata(path, columns)
