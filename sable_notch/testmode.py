@@ -161,6 +161,22 @@ def threshold_error_mv(threshold, interval):
     return 1e3 * max(interval.low - threshold, threshold - interval.high, 0.0)
 
 
+def settled_figures(waveform, ends, threshold_v, swing_v):
+    """[(name, value)] of the settled window, with its phase-end record and threshold interval."""
+    record = phase_end_record(waveform, ends, threshold_v)
+    frequency = oscillation_hz(waveform, "y", threshold_v, ends.phi2_before[0], ends.phi2[-1])
+    threshold = threshold_interval(hold_differences(waveform, ends, threshold_v), record.x2, record.y)
+    states = (record.x1, record.x2)
+    figures = [("swing_pct", swing_pct(values, swing_v)) for values in states]
+    figures += [("growth_points", growth_points(values, swing_v)) for values in states]
+    figures.append(("osc_khz", frequency / 1e3))
+    figures += [("half_cycle_median_pct", np.median(half_cycle_peaks(values, swing_v))) for values in states]
+    figures += [("half_cycle_least_pct", np.min(half_cycle_peaks(values, swing_v))) for values in states]
+    figures += [("threshold_low_mv", 1e3 * threshold.low), ("threshold_high_mv", 1e3 * threshold.high),
+                ("hold_sampling_rms_mv", 1e3 * threshold.sampling_rms)]
+    return figures, record, threshold
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sable_notch.testmode", description=__doc__)
     parser.add_argument("file")
@@ -177,23 +193,8 @@ def main(argv=None):
         raise WaveformError(str(error)) from None
     waveform = read(args.file)
     ends = phase_ends(period_s, first_rise_s, args.first_clock, args.clocks)
-    record = phase_end_record(waveform, ends, args.threshold)
-    frequency = oscillation_hz(waveform, "y", args.threshold, ends.phi2_before[0], ends.phi2[-1])
-    threshold = threshold_interval(hold_differences(waveform, ends, args.threshold), record.x2, record.y)
-    states = (record.x1, record.x2)
-
-    for values in states:
-        print_figure("swing_pct", swing_pct(values, args.swing_v))
-    for values in states:
-        print_figure("growth_points", growth_points(values, args.swing_v))
-    print_figure("osc_khz", frequency / 1e3)
-    for values in states:
-        print_figure("half_cycle_median_pct", np.median(half_cycle_peaks(values, args.swing_v)))
-    for values in states:
-        print_figure("half_cycle_least_pct", np.min(half_cycle_peaks(values, args.swing_v)))
-    print_figure("threshold_low_mv", 1e3 * threshold.low)
-    print_figure("threshold_high_mv", 1e3 * threshold.high)
-    print_figure("hold_sampling_rms_mv", 1e3 * threshold.sampling_rms)
+    for name, value in settled_figures(waveform, ends, args.threshold, args.swing_v)[0]:
+        print_figure(name, value)
 
 
 if __name__ == "__main__":

@@ -162,3 +162,13 @@ Rejected points come from the truncation-error test, not from Newton failures, s
 **Icarus 13 refused parts of the first model.** It does not elaborate unpacked array parameters or `inside`, and a `case` on a string stopped vvp with an operand-width error. Its `$fscanf` with `%d` also takes `x` as a number, so a driven input of "1 x" ran with the dither at 0. The parameter names are now a string variable, the modes an if chain, and the driven input is read a line at a time as words that must be exactly 0 or 1.
 
 **The typical set reads 62.5 dB, over the 62 dB its known-answer test expected.** The SNDR of a one-bit loop moves with the tone's phase. Over six phases of the -6 dBFS tone the model reads 59.9 to 62.5 dB and the ideal loop of tests/synthetic.py 60.3 to 62.8 dB with the same SNDR function, against the plan's 59 to 61.6 dB from planning arithmetic. The SNDR run keeps the tone at phase zero, and the 62 dB bound stays in tests/test_model.py as a listed miss. The 55 dB floor and the k1 fault (45.7 dB, under 50 dB) are held.
+
+## Model block runs
+
+**The first noise estimate came from integrators parked at the rail.** The first block runs took .noise on the loop deck at its operating point, where each integrator closes only through its capacitors. With no dc path the op-amp's offset drives the output to the rail (v1 and v2 read 0 V at tt), so the noise was that of a railed amplifier. The noise runs now have a deck of their own, on the coefficient circuit with each op-amp closed on its own integrator and 1 Tohm across each integrating capacitor to set the dc point. Above 1 kHz that resistor's noise is about 1000 times below the switches'. At tt the two integrators read 48 and 56 µV rms in their integrating phases.
+
+**The op-amp's dc sweep carries numerical noise near vcm.** The coefficient circuit holds the comparator's and the clock generator's latches, and in a dc sweep of the op-amps' loop a few points within 40 mV of vcm jump by up to 0.3 mV at the op-amp input, so single steps read gains of -229 to 69 where their neighbours read 9000. Each gain of the limit search is now the median of five steps, and the search starts from the highest gain within 0.2 V of vcm. The op-amp keeps 40 dB down to about 0.05 V and up to about 1.67 V at tt, so the model's clipping levels sit far outside the ±0.4 V design swing and never act in normal operation.
+
+**A loop transient for the constant steps costs most of a model sample.** Two whole clocks of the loop took about 9 s alone at tt, at 20 ms a time point against the tone run's 11 ms, because the run starts from set states and the op-amps slew at once. The run now starts in phi2 with every plate settled, so its first phi1 is already a whole I2 update, and it stops after a clock and a half (261 ns). That gives I1's constant step from one clock and I2's constant step and damping from two. A model sample still takes about 22 s alone at tt, block runs included, against its 20 s bound (run_budget in signoff/pending).
+
+**The comparator's threshold needs its own small circuit.** A bisection of two-clock decisions on the coefficient circuit, with the op-amps and the core beside the comparator, took 4.5 minutes for 24 trials. On the comparator with its clock generator alone, ten single decisions take about 3 s. The comparator there does not get the mismatch draw that it has in the loop, because ngspice draws in instance order. A run that bisected after a high and after a low decision read the same threshold within its 0.02 mV step at tt, so the model's hysteresis is zero.
