@@ -1,7 +1,9 @@
-comparator input-referred offset and hysteresis from a slow ramp about the threshold
+comparator input-referred offset by bisection of single decisions
 
+* The clock generator comes first, as in the loop benches. The comparator follows it here, so
+* its mismatch draw is not the one it takes in the loop benches.
 vsup vdd 0 {vdd}
-vclk clksrc 0 pulse({vdd} 0 20n 1n 1n 82.3333n 166.6667n)
+vclk clksrc 0 pulse(0 {vdd} 10n 1n 1n 82.33335n 166.6667n)
 rclk clksrc clk 100
 xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db latch vdd 0 clock_gen
 c1 phi1 0 0.3p
@@ -18,9 +20,7 @@ clatch latch 0 30f
 vcm vcmsrc 0 0.9
 rcm vcmsrc vcm 50
 ccm vcm 0 4p
-
-* x2 ramps from -10 to +10 mV, 2 mV a clock, for a first estimate
-vx xsrc 0 pwl(0 0.89 0.3333334u 0.89 2.0000004u 0.91 10u 0.91)
+vx xsrc 0 pwl(0 0.9 1 0.9)
 rx xsrc x2 2k
 cx x2 0 1p
 
@@ -28,52 +28,52 @@ xdut x2 vcm latch y yb vdd 0 comparator
 cy y 0 65f
 cyb yb 0 10f
 
+* The clock starts low, so the comparator first decides on its hold capacitors: low, as
+* after a low decision. It then samples x2 in phi1 and decides at the fall of phi1d.
+.ic v(xdut.gp)=0.88 v(xdut.gn)=0.9
+
 .options method=gear
 
 .control
-save v(vdd) v(y) v(xsrc)
+set numdgt=15
 
-* Coarse threshold
-tran 1n 2.0833337u
-let vh = v(vdd)[0]/2
-let tc = 0
-meas tran tc when v(y)=vh rise=1 td=333n
-meas tran vc find v(xsrc) at=$&tc
-let coarse_ok = 1
-if tc < 0.4333334u or tc > 2.08u
-  let coarse_ok = 0
+* Eleven decisions halve a +-20 mV window to 20 uV. A two-clock bisection after a high and
+* after a low decision read the same threshold within that step at tt, so the threshold
+* after a low decision is the offset.
+set low = -0.02
+set high = 0.02
+set decided = 0
+foreach trial 1 2 3 4 5 6 7 8 9 10 11
+  let level = 0.9 + ($low + $high)/2
+  set level = "$&level"
+  alter @vx[pwl] = [ 0 $level 1 $level ]
+  tran 1n 105n
+  meas tran yfinal find v(y) at=104n
+  let middle = $level - 0.9
+  let upper = v(vdd)[0]*0.9
+  let lower = v(vdd)[0]*0.1
+  if yfinal > upper
+    set high = "$&middle"
+    set decided = 1
+  end
+  if yfinal < lower
+    set low = "$&middle"
+    set decided = 1
+  end
+  if $decided = 0
+    echo "error: no decision at x2 = $level"
+  end
+  set decided = 0
+  destroy all
 end
-set coarse_ok = $&coarse_ok
-
-* Slow ramp, 4 mV up and back at 0.25 mV a clock
-* The coarse crossing reads about 0.3 mV above the first sample that set y, so the up
-* threshold lies 0.3 to 2.3 mV below it. The window starts 3.5 mV below, on the grid of a
-* ramp from 0.885 V, so that every sample sees the input values of a +-15 mV ramp.
-let steps = floor((vc - 3.5e-3 - 0.885)/0.25e-3 + 0.5)
-let low = 0.885 + steps*0.25e-3
-let high = low + 4e-3
-alter @vx[pwl] = [ 0 $&low 0.3333334u $&low 3.0000006u $&high 5.6666678u $&low ]
-tran 1n 5.6666678u
-
-* Threshold on the way up and on the way down
-* A sample can toggle once more within a ramp step of its threshold, so each crossing is
-* searched in its own ramp.
-let vh = v(vdd)[0]/2
-let tup = 0
-let tdn = 0
-meas tran tup when v(y)=vh rise=1 td=333n
-meas tran tdn when v(y)=vh fall=1 td=3.0000006u
-meas tran vup find v(xsrc) at=$&tup
-meas tran vdn find v(xsrc) at=$&tdn
-let up = (vup - 0.9)*1000
-let down = (vdn - 0.9)*1000
-let offset = (up + down)/2
-let hysteresis = up - down
-if $coarse_ok = 0 or tup < 0.4333334u or tup > 2.9000006u or tdn < 3.1000006u or tdn > 5.5666678u
-  let offset = 1000
-  let hysteresis = 1000
+let low = $low
+let high = $high
+echo "comparator threshold" > comparator.txt
+print low high >> comparator.txt
+let offset_mv = 1000*(low + high)/2
+if low < -0.0199 or high > 0.0199
+  echo "error: the threshold is not inside +-20 mV"
 end
-echo "offset_mv = $&offset"
-echo "hysteresis_mv = $&hysteresis"
+echo "offset_mv = $&offset_mv"
 .endc
 .end

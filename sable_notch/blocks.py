@@ -14,7 +14,7 @@ from .notch import NotchError
 from .waveform import WaveformError, print_figure, read, run_command, to_bits
 from .ports import clock
 
-DECKS = ("model_blocks", "model_noise", "model_comparator", "model_loop")
+DECKS = ("model_blocks", "model_noise", "comparator_offset", "model_loop")
 
 # plate nets whose levels the loop sets, in the order of the input matrices
 INPUT_NETS = ("vin", "dac1", "dac2", "dact", "dith")
