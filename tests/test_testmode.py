@@ -350,3 +350,14 @@ def test_command_line_fails_on_a_bad_clock_source(tmp_path):
 def test_command_line_bad_file(name):
     done = run_testmode(case(name))
     assert done.returncode != 0 and "error:" in done.stderr
+
+
+def test_deck_writes_every_column_the_post_reads():
+    deck = (PORTS.parent / "testmode.sp").read_text()
+    written = [line.split()[2:] for line in deck.splitlines() if line.startswith("wrdata testmode.txt")]
+    assert written == [["y", "v1", "v2", "vcm", "dither", "latchc", "gp", "gn"]]
+    saved = [line for line in deck.splitlines() if line.startswith(".save")]
+    assert len(saved) == 1
+    for node in ("v(y)", "v(xloop.v1)", "v(xloop.v2)", "v(vcm)", "v(dither)", "v(xloop.xcomp.latchc)",
+                 "v(xloop.xcomp.gp)", "v(xloop.xcomp.gn)"):
+        assert node in saved[0].split()

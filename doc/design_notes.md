@@ -154,3 +154,22 @@ Rejected points come from the truncation-error test, not from Newton failures, s
 **The short damping net first failed DRC.** KLayout reported capm.2b_a (1.2 µm from the bottom plate to other metal 3) and Magic capm.11, because the metal 3 landing pads of the plate's via stacks sat 0.41 µm above the bottom plate. The capacitor now sits 1.35 µm below the pads and is reached by a metal 4 bar.
 
 **The draws of the core's devices could not be printed once the core was extracted.** The notch and loop-fit decks named five core devices to prove that both decks drew the same mismatch, and the extraction renumbers devices. Both decks now print only the draws of the clock generator, bias tree and op-amps, which come before the core in the same order in both decks.
+
+## Test-mode measurement
+
+**The swing was read from the raw waveform, so it counted each clock's switch kicks.** The post now takes V1 1 ns before the rising clock edge, which ends phi2, and V2 1 ns before the falling edge, which ends phi1, each less vcm at the same instant, over clocks 200 to 300. With the 0.47-unit test DAC the raw peaks stand 2.9 to 5.4 points above these states on I1 and 8.5 to 10.5 points on I2. The raw I2 peak would read up to 68.1% at ss_hot against the 70% limit.
+
+**The post gave figures for a record that ended inside its window.** A run cut at 40 of the 100 settled clocks printed 40.0% and 57.5% and exited 0, because only the window's start was checked. The window is now given in clocks, and the post refuses a record that ends before the last sampling instant.
+
+**With the 0.40-unit test DAC, I1's half-cycle peaks at ff_cold ran 28.0 to 32.4% on the phase-end states.** The row then rested on the single largest peak of the window. The test DAC is now 0.47 unit, a 3.38 µm square (0.4698 unit with the kit's 0.15 µm edge term), in the schematic and in the layout's table of fractional cells. The whole circuit on the extracted core reads, over clocks 200 to 300 (`signoff sim signoff/modulator.toml testmode` at each corner):
+
+| Corner | I1 swing (%) | I1 half-cycle peaks, median (%) | I2 swing (%) | I2 half-cycle peaks, median (%) |
+|---|---|---|---|---|
+| tt | 39.36 | 34.6 to 39.4, 37.36 | 56.57 | 50.2 to 56.6, 52.42 |
+| ss_cold | 40.08 | 35.5 to 40.1, 38.11 | 57.03 | 51.5 to 57.0, 53.17 |
+| ss_hot | 41.75 | 36.6 to 41.7, 38.81 | 58.61 | 51.9 to 58.6, 54.57 |
+| ff_cold | 37.83 | 33.2 to 37.8, 36.04 | 54.01 | 47.3 to 54.0, 50.85 |
+
+The dither now moves the relay less against its amplitude, so the lock sweep of the test code's mapping must be made with this size.
+
+**The comparator decides on V2 a few ns after the phase end, not on the phase-end state.** The bench saves the comparator's hold nodes and its sampler gate latchc. Both samplers are off once latchc rises through 0.8 V, 2.3 ns (ff_cold) to 4.0 ns (ss_hot) after the falling edge, and the tail turns on two inverters later. The held difference gp - gn there differs from V2 - vcm at the phase end by 0.9 to 2.3 mV rms, about 1% of x2 plus a constant of -1.5 to +0.7 mV, because V2 still settles after I2's virtual-ground switch opens. The thresholds that agree with every decision of the window run from -2.88 to 5.31 mV at tt, -4.71 to 0.23 mV at ss_cold, -0.42 to 4.48 mV at ss_hot and -1.93 to 4.30 mV at ff_cold. Note that the sampling points are the simulator's own, about 50 to 100 ps apart at the edges, and that the held difference still moves by up to about 1 mV at 200 mV between the latchc crossing and the tail.
