@@ -1,4 +1,4 @@
-"""Test-mode relay oscillation: integrator swing on the phase-end states, oscillation frequency and comparator threshold."""
+"""Test-mode relay oscillation: swing on the phase-end states, frequency and the comparator's threshold."""
 
 import argparse
 import sys
@@ -165,7 +165,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sable_notch.testmode", description=__doc__)
     parser.add_argument("file")
     parser.add_argument("--swing-v", type=float, default=0.4)
-    parser.add_argument("--threshold", type=float, required=True, help="V, for y, the dither and the comparator's sampler gate")
+    parser.add_argument("--threshold", type=float, required=True,
+                        help="V, for y, the dither and the comparator's sampler gate")
     parser.add_argument("--first-clock", type=int, required=True, help="first clock of the settled window")
     parser.add_argument("--clocks", type=int, required=True, help="clocks in the window")
     parser.add_argument("--ports", default=str(PORTS), help="the benches' clock source")
