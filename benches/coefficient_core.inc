@@ -1,21 +1,21 @@
 * sable-notch coefficient circuit: the loop's blocks, their supplies and the phase lines set by selects
 
-* Instance order as in modulator_loop up to the comparator, so that a mismatch sample
-* draws the same devices as the loop benches do. The clock generator drives only the
-* comparator's latch, on phase nets of its own; its clock stays low in the ac and dc runs.
-.subckt coefficient_core vdd vss vin vcm ibias clk inn1 out1 inn2 out2 v1 vg1 v2 vg2
-+ dac1 dac2 dact dith test testb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db x2 y
-xclock clk idle_phi1 idle_phi1b idle_phi1d idle_phi1db idle_phi2 idle_phi2b idle_phi2d idle_phi2db
-+ latch vdd vss clock_gen
+* Instance order as in modulator_loop up to the core, so that a mismatch sample
+* draws the same devices as the loop benches do. The clock generator only takes
+* its draws, on nets of its own.
+.subckt coefficient_core vdd vss vin vcm ibias inn1 out1 inn2 out2 v1 vg1 v2 vg2
++ dac1 dac2 dact dith test testb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
+xclock vss idle_phi1 idle_phi1b idle_phi1d idle_phi1db idle_phi2 idle_phi2b idle_phi2d idle_phi2db
++ idle_latch vdd vss clock_gen
+
+* The idle clock generator's poly RC nodes made every operating point fall back to gmin
+* stepping at ss_hot (17 s a run against 4 s), so they start where they settle with clk low.
+.nodeset v(xclock.d1)=0 v(xclock.d2)={vdd} v(xclock.f1)={vdd} v(xclock.f2)=0
 xbias ibias ib1 ib2 vdd vss bias_tree
 xop1 vcm inn1 out1 ib1 vdd vss opamp
 xop2 vcm inn2 out2 ib2 vdd vss opamp
 xcore vin vcm v1 vg1 v2 vg2 dac1 dac2 dact dith test testb
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss resonator_core
-xcomp x2 vcm latch y yb vdd vss comparator
-cw_latch latch vss 15f
-cy y vss 55f
-cyb yb vss 10f
 .ends coefficient_core
 
 * supply, reference and bias as in the loop benches
@@ -23,15 +23,6 @@ vdd vdd 0 {vdd}
 vcm vcm 0 0.9
 ibias vdd ibias 10u
 ribias vdd ibias 10meg
-
-* 6 MHz clock through 100 ohm, low at time zero, as in the loop benches
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 82.33335n 166.6667n)
-rclk clk_s clk 100
-
-* comparator input through the I2 op-amp's output impedance
-vx2 x2_s 0 pwl(0 0.9 1 0.9)
-rx2 x2_s x2 2k
-cx2 x2 0 1p
 
 * normal mode
 vtest test 0 0

@@ -1,7 +1,7 @@
 * sable-notch coefficient runs: charge transfers of the core and op-amp gains over the swing
 
-xcoef vdd 0 vin vcm ibias clk inn1 out1 inn2 out2 v1 vg1 v2 vg2 dac1 dac2 dact dith test testb
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db x2 y coefficient_core
+xcoef vdd 0 vin vcm ibias inn1 out1 inn2 out2 v1 vg1 v2 vg2 dac1 dac2 dact dith test testb
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db coefficient_core
 
 * op-amps in a dc loop: the inverting input follows the output less ctl
 vctl ctl 0 dc 0 ac 0

@@ -16,6 +16,10 @@ c7 phi2d 0 0.3p
 c8 phi2db 0 0.3p
 clatch latch 0 30f
 
+* the poly RC nodes of the clock generator where they settle with clk low, or every
+* operating point needs gmin stepping at ss_hot
+.nodeset v(xclk.d1)=0 v(xclk.d2)={vdd} v(xclk.f1)={vdd} v(xclk.f2)=0
+
 * vcm decoupled, x2 through the I2 op-amp output impedance
 vcm vcmsrc 0 0.9
 rcm vcmsrc vcm 50

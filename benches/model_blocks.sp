@@ -5,15 +5,24 @@ sable-notch model block runs: resonator coefficients and op-amp output limits
 .control
 set numdgt=15
 
-* op-amp output against its input, far past the swing, for its output limits
-dc vctl -0.98 0.98 0.02
-let ctl = v(ctl)
-let output1 = v(out1)
-let input1 = v(inn1)
-let output2 = v(out2)
-let input2 = v(inn2)
+* Op-amp output against its input, from vcm to 50 mV past each rail, for its output limits.
+* Each half starts at vcm, because every railed point needs gmin stepping at ss_hot.
 set wr_singlescale
 set wr_vecnames
-wrdata limits.txt ctl output1 input1 output2 input2
+let top = @vdd[dc] - 0.8
+set top = "$&top"
+foreach half 1 2
+  if $half = 1
+    dc vctl 0 -0.95 -0.1
+  else
+    dc vctl 0 $top 0.1
+  end
+  let ctl = v(ctl)
+  let output1 = v(out1)
+  let input1 = v(inn1)
+  let output2 = v(out2)
+  let input2 = v(inn2)
+  wrdata limits{$half}.txt ctl output1 input1 output2 input2
+end
 .endc
 .end

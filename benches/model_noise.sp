@@ -4,8 +4,8 @@ sable-notch model block runs: noise of each integrator in its integrating phase
 * Each op-amp closes on its own integrator. 1 Tohm across each integrating capacitor sets the
 * dc operating point, which the capacitors alone leave to the op-amp's offset at the rail; its
 * own noise is 1000 times below the switches' above 1 kHz.
-xcoef vdd 0 vin vcm ibias clk vg1 v1 vg2 v2 v1 vg1 v2 vg2 dac1 dac2 dact dith test testb
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db x2 y coefficient_core
+xcoef vdd 0 vin vcm ibias vg1 v1 vg2 v2 v1 vg1 v2 vg2 dac1 dac2 dact dith test testb
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db coefficient_core
 rdc1 v1 vg1 1e12
 rdc2 v2 vg2 1e12
 .nodeset v(v1)=0.9 v(vg1)=0.9 v(v2)=0.9 v(vg2)=0.9

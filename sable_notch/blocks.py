@@ -23,10 +23,9 @@ INPUT_NETS = ("vin", "dac1", "dac2", "dact", "dith")
 REFERENCE_V = 0.4
 VCM = 0.9
 
-# the op-amp's output limit is where its incremental gain falls to 40 dB
-LIMIT_GAIN = 100.0
-NOISY_STEPS = 5
-NEAR_VCM_V = 0.2
+# The op-amp's output limit is where its input has moved 1 mV from its level at vcm, where
+# the gain over the swing has fallen to about 52 dB against 0.4 V.
+LIMIT_INPUT_V = 1e-3
 
 # widest bracket the bisection may leave, and the range it searches
 THRESHOLD_STEP_V = 5e-5
@@ -133,33 +132,32 @@ def sweep(path, names):
     return {name: data[:, number + 1] for number, name in enumerate(names)}
 
 
-def output_limits(path, vcm=VCM):
-    """(low, high) output of each op-amp about vcm where its incremental gain is still 40 dB.
+def output_limits(folder, vcm=VCM):
+    """(low, high) output of each op-amp about vcm where its input has left its level at vcm by 1 mV.
 
-    The latches in the circuit put a few points of numerical noise into the sweep near vcm
-    (up to 0.3 mV at the input), so each gain is the median of five neighbouring steps, and
-    the search starts from the highest gain within 0.2 V of vcm.
+    A single step of the sweep reads the gain badly, because the latches in the circuit put up
+    to 0.3 mV of numerical noise on the op-amp's input near vcm, so the limit is read on the
+    input's walk instead, which that noise moves by a few percent.
     """
-    table = sweep(path, ("ctl", "output1", "input1", "output2", "input2"))
+    names = ("ctl", "output1", "input1", "output2", "input2")
+    down, up = (sweep(Path(folder) / f"limits{half}.txt", names) for half in (1, 2))
+    # one table from the lowest output up, vcm once
+    table = {name: np.concatenate([down[name][::-1], up[name][1:]]) for name in names}
     limits = []
     for number in (1, 2):
         output, inputs = table[f"output{number}"], table[f"input{number}"]
-        steps = -np.diff(output) / np.diff(inputs)
-        gain = np.median(np.lib.stride_tricks.sliding_window_view(steps, NOISY_STEPS), axis=1)
-        middle = ((output[1:] + output[:-1]) / 2)[NOISY_STEPS // 2:-(NOISY_STEPS // 2)]
-        near = np.abs(middle - vcm) < NEAR_VCM_V
-        centre = int(np.argmax(np.where(near, gain, -np.inf)))
-        if not gain[centre] > LIMIT_GAIN:
-            raise BlockError(f"{path}: op-amp {number} has no gain over {LIMIT_GAIN:g} near vcm")
-        good = gain > LIMIT_GAIN
-        low, high = centre, centre
-        while low > 0 and good[low - 1]:
-            low -= 1
-        while high < good.size - 1 and good[high + 1]:
-            high += 1
-        if low == 0 or high == good.size - 1:
-            raise BlockError(f"{path}: op-amp {number} keeps its gain to the end of the sweep, so its limits are not in it")
-        limits.append((middle[low] - vcm, middle[high] - vcm))
+        centre = int(np.argmin(np.abs(output - vcm)))
+        walk = np.abs(inputs - inputs[centre])
+        sides = []
+        for side in (np.arange(centre, -1, -1), np.arange(centre, output.size)):
+            beyond = np.flatnonzero(walk[side] > LIMIT_INPUT_V)
+            if beyond.size == 0:
+                raise BlockError(f"{folder}: op-amp {number}'s input stays within {1e3 * LIMIT_INPUT_V:g} mV to the end of "
+                                 "the sweep, so its limits are not in it")
+            inside, outside = side[beyond[0] - 1], side[beyond[0]]
+            share = (LIMIT_INPUT_V - walk[inside]) / (walk[outside] - walk[inside])
+            sides.append(output[inside] + share * (output[outside] - output[inside]) - vcm)
+        limits.append(tuple(sides))
     return limits
 
 
@@ -232,7 +230,7 @@ def parameters(folder, ports, seed):
     # The normal mode's constant steps differ from the test mode's only by the DAC plates'
     # levels, whose switch charge is odd in y and lands in d1 and d2, so they share them.
     terms["c1"], terms["c2"] = terms["c1t"], terms["c2t"]
-    (terms["lo1"], terms["hi1"]), (terms["lo2"], terms["hi2"]) = output_limits(folder / "limits.txt")
+    (terms["lo1"], terms["hi1"]), (terms["lo2"], terms["hi2"]) = output_limits(folder)
     terms["sigma1"], terms["sigma2"] = integrator_noise(folder / "noise.txt")
     terms["vth"] = comparator_threshold(folder / "comparator.txt")
     # the two-clock bisection read no hysteresis within its step (doc/design_notes.md, Model)
