@@ -167,7 +167,9 @@ Rejected points come from the truncation-error test, not from Newton failures, s
 
 **The first noise estimate came from integrators parked at the rail.** The first block runs took .noise on the loop deck at its operating point, where each integrator closes only through its capacitors. With no dc path the op-amp's offset drives the output to the rail (v1 and v2 read 0 V at tt), so the noise was that of a railed amplifier. The noise runs now have a deck of their own, on the coefficient circuit with each op-amp closed on its own integrator and 1 Tohm across each integrating capacitor to set the dc point. Above 1 kHz that resistor's noise is about 1000 times below the switches'. At tt the two integrators read 48 and 56 µV rms in their integrating phases.
 
-**The op-amp's dc sweep carries numerical noise near vcm.** The coefficient circuit holds the comparator's and the clock generator's latches, and in a dc sweep of the op-amps' loop a few points within 40 mV of vcm jump by up to 0.3 mV at the op-amp input, so single steps read gains of -229 to 69 where their neighbours read 9000. Each gain of the limit search is now the median of five steps, and the search starts from the highest gain within 0.2 V of vcm. The op-amp keeps 40 dB down to about 0.05 V and up to about 1.67 V at tt, so the model's clipping levels sit far outside the ±0.4 V design swing and never act in normal operation.
+**The op-amp's dc sweep carries numerical noise near vcm.** The coefficient circuit holds the clock generator's latch, and in a dc sweep of the op-amps' loop a few points within 40 mV of vcm jump by up to 0.3 mV at the op-amp input, so single steps read gains of -229 to 69 where their neighbours read 9000, and a gain threshold put I1's upper limit at +0.05 V at ss_cold. The limit is now read on the input's walk: each output limit is where the op-amp's input has left its level at vcm by 1 mV, which that noise moves by a few percent. Each half of the sweep starts at vcm, because a sweep that starts from a railed output needed gmin stepping at every point at ss_hot. The op-amp keeps its input within 1 mV from about 0.05 V up to 1.7 V at tt and 1.5 V at ss_hot, so the model's clipping levels sit outside the ±0.4 V design swing and never act in normal operation.
+
+**Every operating point of the coefficient runs fell back to gmin stepping at ss_hot.** The idle clock generator in the coefficient circuit (it is there for its mismatch draws) has poly RC delay nodes, and from the default start Newton failed at every operating point, so a notch run took 17 s at ss_hot against 4 s at tt, and the model's sweeps 87 s. A nodeset starts those four nodes where they settle with clk low, and the notch run takes 4.2 s at ss_hot with the same figures to ten digits. The comparator's offset deck got the same nodeset.
 
 **A loop transient for the constant steps costs most of a model sample.** Two whole clocks of the loop took about 9 s alone at tt, at 20 ms a time point against the tone run's 11 ms, because the run starts from set states and the op-amps slew at once. The run now starts in phi2 with every plate settled, so its first phi1 is already a whole I2 update, and it stops after a clock and a half (261 ns). That gives I1's constant step from one clock and I2's constant step and damping from two. A model sample still takes about 22 s alone at tt, block runs included, against its 20 s bound (run_budget in signoff/pending).
 
