@@ -11,12 +11,14 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout array-png test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch testmode-long notch-extraction run-times method-check crossed-corners clean
+RTL := rtl/test_logic.sv rtl/dither_lfsr.sv rtl/notch_counter.sv
+
+.PHONY: all netlists layout array-png test sim reset-test entry-test counter-test flow miller-sweep notch-trim testmode-mismatch testmode-long notch-extraction run-times method-check crossed-corners clean
 
 all: netlists
 
 # everything the configurations read that is built, the core's GDS included
-netlists: build/spice/test_logic.spice build/dither/normal.inc build/dither/testmode.inc build/layout/resonator_core.gds
+netlists: build/spice/dither_lfsr.spice build/dither/normal.inc build/dither/testmode.inc build/layout/resonator_core.gds
 
 # resonator core layout, under a second; $(PYTHON_EXE) has klayout.db
 DRAW = $(PYTHON_EXE) layout/resonator_core.py --out build/layout/resonator_core.gds
@@ -24,22 +26,22 @@ DRAW = $(PYTHON_EXE) layout/resonator_core.py --out build/layout/resonator_core.
 build/layout/resonator_core.gds: layout/resonator_core.py
 	$(DRAW)
 
-build/synth/test_logic.json: rtl/test_logic.sv flow/synth.tcl
+build/synth/dither_lfsr.json: rtl/dither_lfsr.sv flow/synth.tcl
 	mkdir -p build/synth
-	LIBERTY=$(LIBERTY) OUT=build/synth/test_logic $(YOSYS) -q -l build/synth/test_logic.log -c flow/synth.tcl
+	LIBERTY=$(LIBERTY) OUT=build/synth/dither_lfsr $(YOSYS) -q -l build/synth/dither_lfsr.log -c flow/synth.tcl
 
-build/spice/test_logic.spice: build/synth/test_logic.json flow/yosys_spice.py
-	$(PYTHON) flow/yosys_spice.py $< --top test_logic --ports "clk rst_n test dither" \
-		--kit-spice $(KIT_SPICE) --liberty $(LIBERTY) --source rtl/test_logic.sv --out $@
+build/spice/dither_lfsr.spice: build/synth/dither_lfsr.json flow/yosys_spice.py
+	$(PYTHON) flow/yosys_spice.py $< --top dither_lfsr --ports "clk rst_n test dither test_sync sync_rst_n" \
+		--kit-spice $(KIT_SPICE) --liberty $(LIBERTY) --source rtl/dither_lfsr.sv --out $@
 
 # test_logic's dither for the loop benches, from its RTL under the clock of benches/ports.inc,
 # with rst_n released at 20.5 ns and test at the given time, 1100 clocks
 DITHER = $(PYTHON) benches/dither_pwl.py --ports benches/ports.inc --release-ns 20.5
 
-build/dither/normal.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py benches/ports.inc
+build/dither/normal.inc: $(RTL) benches/dither_tb.sv benches/dither_pwl.py benches/ports.inc
 	$(DITHER) --test-ns -1 --stop-ns 184000 --out $@
 
-build/dither/testmode.inc: rtl/test_logic.sv benches/dither_tb.sv benches/dither_pwl.py benches/ports.inc
+build/dither/testmode.inc: $(RTL) benches/dither_tb.sv benches/dither_pwl.py benches/ports.inc
 	$(DITHER) --test-ns 0 --stop-ns 184000 --out $@
 
 # the core redrawn on every call, and its array picture
@@ -49,18 +51,30 @@ layout:
 array-png:
 	$(DRAW) --png doc/resonator_core_array.png
 
-# Icarus reset check of the RTL
+# Icarus reset check of the RTL, which the counter bench runs as well
 reset-test:
-	mkdir -p build
-	bash benches/reset_test.sh | tee build/reset_test.log
-	grep -qx "unknown_outputs = 0" build/reset_test.log
+	mkdir -p build/icarus
+	iverilog -g2012 -Wall -o build/icarus/test_logic_tb.vvp benches/test_logic_tb.sv $(RTL)
+	vvp -n build/icarus/test_logic_tb.vvp | tee build/icarus/reset_test.log
+	grep -qx "unknown_outputs = 0" build/icarus/reset_test.log
 
 # test-mode entry and exit at every phase of the clock, and from an all-zero register
 entry-test:
 	mkdir -p build/icarus
-	iverilog -g2012 -Wall -o build/icarus/test_entry_tb.vvp benches/test_entry_tb.sv rtl/test_logic.sv
+	iverilog -g2012 -Wall -o build/icarus/test_entry_tb.vvp benches/test_entry_tb.sv $(RTL)
 	vvp -n build/icarus/test_entry_tb.vvp | tee build/icarus/test_entry.log
 	grep -qx "failures = 0" build/icarus/test_entry.log
+
+# the counter's directed cases and the reset check
+counter-test:
+	mkdir -p build/icarus/counter
+	SIGNOFF_DIR=build/icarus/counter $(PYTHON) benches/counter_bench.py | tee build/icarus/counter.log
+	grep -qx "failures = 0" build/icarus/counter.log
+	grep -qx "unknown_outputs = 0" build/icarus/counter.log
+
+# test_logic through the kit's OpenROAD flow, under build/flow
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) flow/run_flow.py
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

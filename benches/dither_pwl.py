@@ -11,18 +11,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sable_notch.ports import clock  # noqa: E402
 
-# clk to dither at half vdd and full-swing ramps (10-90% over 0.8) of the synthesised cells
-# into the feedback DAC, from the lfsr bench at tt; ss_cold is 0.4 ns slower and ff_cold 0.15 ns
-# faster, which moves nothing in the loop because the dither plate is sampled in phi2.
-DELAY_NS = {1: 0.4647, 0: 0.3782}
-RAMP_NS = {1: 0.4519 / 0.8, 0: 0.1948 / 0.8}
+RTL = ("test_logic.sv", "dither_lfsr.sv", "notch_counter.sv")
+
+# The LFSR steps on the falling clk edge. Falling clk to dither at half vdd and full-swing ramps
+# (10-90% over 0.8) of the synthesised cells into the feedback DAC, from the sequence run of the
+# lfsr bench at tt.
+DELAY_NS = {1: 0.6251, 0: 0.4731}
+RAMP_NS = {1: 0.4923 / 0.8, 0: 0.2393 / 0.8}
 
 
 def dither_edges(period_ns, first_edge_ns, release_ns, test_ns, stop_ns, work):
     """[(time_ns, level)] of the RTL's dither, its level at time zero first."""
     compiled = work / "dither_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "benches/dither_tb.sv"),
-                    str(ROOT / "rtl/test_logic.sv")], check=True)
+                    *(str(ROOT / "rtl" / name) for name in RTL)], check=True)
     run = subprocess.run(["vvp", "-n", str(compiled), f"+period_ns={period_ns}", f"+first_edge_ns={first_edge_ns}",
                           f"+release_ns={release_ns}", f"+test_ns={test_ns}", f"+stop_ns={stop_ns}"],
                          check=True, capture_output=True, text=True)
@@ -46,7 +48,7 @@ def parse_run(text):
 
 
 def pwl(edges):
-    """PWL corners: each change crosses half vdd one cell delay after the RTL's clock edge."""
+    """PWL corners: each change crosses half vdd one cell delay after the RTL's falling clock edge."""
     points = [(0.0, edges[0][1])]
     for time_ns, level in edges[1:]:
         if level == points[-1][1]:
@@ -78,7 +80,7 @@ def main(argv=None):
     corners = " ".join(f"{time:.4f}n {{vdd*{level}}}" for time, level in points)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(
-        f"* dither of test_logic for a loop bench, made by benches/dither_pwl.py from rtl/test_logic.sv\n"
+        f"* dither of test_logic for a loop bench, made by benches/dither_pwl.py from its RTL\n"
         f"* clk {args.period_ns} ns from {args.first_edge_ns} ns, rst_n at {args.release_ns} ns, test at {args.test_ns} ns\n"
         f"vdither dither 0 pwl({corners})\n")
     print(f"dither_pwl: {len(points)} corners, {(len(points) - 1) // 2} edges in {args.out}")

@@ -8,12 +8,18 @@ module dither_tb;
   logic rst_n;
   logic test = 1'b0;
   logic dither;
+  logic [12:0] test_code;
+  logic code_valid;
 
+  // y does not reach the dither, so it is held low
   test_logic dut (
       .clk(clk),
       .rst_n(rst_n),
       .test(test),
-      .dither(dither)
+      .y(1'b0),
+      .dither(dither),
+      .test_code(test_code),
+      .code_valid(code_valid)
   );
 
   // Times are the bench's half-vdd crossings. A negative test time keeps test low.

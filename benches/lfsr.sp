@@ -1,10 +1,17 @@
-lfsr: test_logic on transistors against the RTL dither sequence, with the dither's edge timing
+lfsr: the dither part of test_logic on transistors against the RTL dither sequence, with the dither's timing against phi2d
 
 .param tclk = {1 / 6e6}
 .param tfirst = 250n
 * test rises a quarter clock before an edge, as in the Icarus bench, so the synchroniser's
 * latency is not left to a race between test and clk
-.param ttest = {tfirst + 19.75 * tclk}
+.param test_clocks = 19.75
+.param ttest = {tfirst + test_clocks * tclk}
+
+* Two runs. The sequence run follows the RTL for 40 clocks with the clock generator parked,
+* because its edges take five times the time points of the logic's at this reltol. The phase
+* run then drives the generator from clk and raises test as early as the synchroniser allows,
+* for the dither's first rise and fall against phi2d.
+.param phases_on = 0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -17,7 +24,11 @@ rrst rst_drive rst_n 100
 vtest test_drive 0 pwl(0 0 {ttest} 0 {ttest + 1n} {vdd})
 rtest test_drive test 100
 
-xdut clk rst_n test dither vdd vss test_logic
+xdut clk rst_n test dither test_sync sync_rst_n vdd vss dither_lfsr
+
+* the counter's inputs on the synchronised test and reset
+ctest_sync test_sync vss 20f
+csync_rst_n sync_rst_n vss 20f
 
 * the dither's real load: the feedback DAC's input gates and the top level's wire
 vrefp vrefp 0 1.3
@@ -26,18 +37,52 @@ vcm vcm 0 0.9
 xdac vss test dither vrefp vrefn vcm dac1 dac2 dact dith testb vdd vss feedback_dac
 cwire dither vss 20f
 
-.save v(clk) v(rst_n) v(test) v(dither)
+* phases from clk as in the loop, 0.3 pF on each
+rphases clk clk_phases r={phases_on > 0.5 ? 1m : 1t}
+rpark clk_phases vss 1meg
+xclock clk_phases phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db latch vdd vss clock_gen
+cphi1 phi1 vss 0.3p
+cphi1b phi1b vss 0.3p
+cphi1d phi1d vss 0.3p
+cphi1db phi1db vss 0.3p
+cphi2 phi2 vss 0.3p
+cphi2b phi2b vss 0.3p
+cphi2d phi2d vss 0.3p
+cphi2db phi2db vss 0.3p
+clatch latch vss 15f
+
+* dith loaded as in the loop: the core's dither branch and its wire
+* Plate b of the branch sits at vcm in phi1 and at I1's virtual ground in phi2, so it is tied to vcm.
+xs1da_n vcm phi1d d1a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1da_p vcm phi1db d1a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1dr_n dith phi2d d1a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1dr_p dith phi2db d1a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcd1 vcm d1a sky130_fd_pr__cap_mim_m3_1 w=1.845 l=1.845
+cw_dith dith vss 20f
+
+.save v(clk) v(rst_n) v(test) v(dither) v(dith) v(phi2d) v(test_sync) v(sync_rst_n)
 
 * Keep reltol tight. At the default, ngspice steps coarsely through the clock edge and the kit's
 * flip-flops (no junction areas) can switch before clk crosses, so the next bit takes the new value.
-.option reltol=1e-4
+* The charge tolerance is ten times the default: that took 40% of the phase run's time points and
+* moved the clk-to-dither delays at tt by under 0.03 ns, where 1e-12 halved them.
+.option reltol=1e-4 chgtol=1e-13
 .tran 5n 7u
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata lfsr.txt v(clk) v(rst_n) v(test) v(dither)
+tran 5n 7u
+wrdata lfsr.txt v(clk) v(rst_n) v(test) v(dither) v(dith)
+
+* clk from 120 ns and test before edge 2, seen on edges 2 and 3, so the dither rises on
+* falling edge 6 and falls on 7
+alterparam phases_on = 1
+alterparam tfirst = 120n
+alterparam test_clocks = 1.75
+reset
+tran 5n 1.5u
+wrdata phases.txt v(clk) v(dither) v(dith) v(phi2d) v(test_sync) v(sync_rst_n) v(test) v(rst_n)
 .endc
 
 .end

@@ -10,12 +10,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from dither_pwl import DELAY_NS  # noqa: E402
+from dither_pwl import DELAY_NS, RTL  # noqa: E402
 from sable_notch.waveform import WaveformError, print_figure, read  # noqa: E402
 
 CLOCK_HZ = 6e6
 FIRST_EDGE_S = 250e-9
 CLOCKS = 40
+MOVE_V = 5e-3
 
 
 def rtl_sequence(work):
@@ -23,8 +24,8 @@ def rtl_sequence(work):
     root = Path(__file__).resolve().parent.parent
     compiled, sequence = work / "test_logic_tb.vvp", work / "rtl_dither.txt"
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(root / "benches/test_logic_tb.sv"),
-                    str(root / "rtl/test_logic.sv")], check=True)
-    subprocess.run(["vvp", "-n", str(compiled), f"+sequence={sequence}", f"+clocks={CLOCKS}"], check=True,
+                    *(str(root / "rtl" / name) for name in RTL)], check=True)
+    subprocess.run(["vvp", "-n", str(compiled), f"+sequence={sequence}", f"+clocks={CLOCKS}", "+no_measurement"], check=True,
                    stdout=subprocess.DEVNULL)
     bits = [int(word) for word in sequence.read_text().split()]
     if len(bits) != CLOCKS + 1:
@@ -43,8 +44,8 @@ def crossings(time, values, level, rising):
 
 
 def edge_timing(time, clk, dither, vdd):
-    """Mean clk-to-dither delay at half vdd and mean 10-90% transition time, each for rising and falling dither."""
-    clock_edges = crossings(time, clk, vdd / 2, True)
+    """Mean clk-to-dither delay from the falling clk edge at half vdd and mean 10-90% transition time, each for rising and falling dither."""
+    clock_edges = crossings(time, clk, vdd / 2, False)
     figures = {}
     for name, rising in (("rise", True), ("fall", False)):
         middles = crossings(time, dither, vdd / 2, rising)
@@ -57,15 +58,55 @@ def edge_timing(time, clk, dither, vdd):
             before = clock_edges[clock_edges < middle]
             start, end = starts[starts < middle], ends[ends > middle]
             if before.size == 0 or start.size == 0 or end.size == 0:
-                raise WaveformError(f"a dither {name} at {middle:.6g} s has no clk edge or no full swing around it")
+                raise WaveformError(f"a dither {name} at {middle:.6g} s has no falling clk edge or no full swing around it")
             delay = middle - before[-1]
-            if not 0 < delay < 0.5 / CLOCK_HZ:
-                raise WaveformError(f"a dither {name} at {middle:.6g} s comes {delay:.6g} s after the last clk edge")
+            if not 0 < delay < 0.25 / CLOCK_HZ:
+                raise WaveformError(f"a dither {name} at {middle:.6g} s comes {delay:.6g} s after the last falling clk edge")
             delays.append(delay)
             transitions.append(end[0] - start[-1])
         figures[f"clk_to_dither_{name}_ns"] = 1e9 * np.mean(delays)
         figures[f"dither_{name}_ns"] = 1e9 * np.mean(transitions)
     return figures
+
+
+def source_delay_error(timing, delays):
+    """The larger of the rise and fall delays' differences from the figures that the dither source replays, in ns."""
+    return max(abs(timing["clk_to_dither_rise_ns"] - delays[1]), abs(timing["clk_to_dither_fall_ns"] - delays[0]))
+
+
+def phi2d_margin(time, clk, dither, dith, phi2d, vdd, threshold=MOVE_V):
+    """Least time in ns from the dither plate net's move to phi2d rising, over every dither change.
+
+    The move is the first instant after the falling clk edge that launched the change at which
+    dith is more than threshold off its level at that edge; phi2d rises at half vdd.
+    """
+    clock_edges = crossings(time, clk, vdd / 2, False)
+    phi2d_rises = crossings(time, phi2d, vdd / 2, True)
+    changes = np.sort(np.concatenate([crossings(time, dither, vdd / 2, True), crossings(time, dither, vdd / 2, False)]))
+    if changes.size == 0:
+        raise WaveformError("the dither never changes, so its margin to phi2d can't be read")
+    margins = []
+    for change in changes:
+        before = clock_edges[clock_edges < change]
+        if before.size == 0 or change - before[-1] > 0.25 / CLOCK_HZ:
+            raise WaveformError(f"the dither change at {change:.6g} s follows no falling clk edge")
+        launch = before[-1]
+        after = phi2d_rises[phi2d_rises > launch]
+        if after.size == 0 or after[0] - launch > 0.5 / CLOCK_HZ:
+            raise WaveformError(f"phi2d does not rise in the half clock after the falling edge at {launch:.6g} s")
+        window = (time >= launch) & (time < launch + 0.5 / CLOCK_HZ)
+        level = np.interp(launch, time, dith)
+        away = np.flatnonzero(window & (np.abs(dith - level) > threshold))
+        if away.size == 0:
+            raise WaveformError(f"dith does not move in the half clock after the falling edge at {launch:.6g} s")
+        index = away[0]
+        if index == 0 or time[index - 1] < launch:
+            move = launch
+        else:
+            offset = np.abs(dith[index - 1] - level), np.abs(dith[index] - level)
+            move = time[index - 1] + (threshold - offset[0]) / (offset[1] - offset[0]) * (time[index] - time[index - 1])
+        margins.append(after[0] - move)
+    return 1e9 * min(margins)
 
 
 def mismatches(dither, expected, vdd):
@@ -79,18 +120,21 @@ def main():
     expected = rtl_sequence(work)
     waveform = read(work / "lfsr.txt")
 
-    # a quarter clock before each rising edge, in phi2, well after clk-to-q
+    # a quarter clock before each rising edge, well after the falling edge's clk-to-q
     instants = FIRST_EDGE_S + np.arange(CLOCKS + 1) / CLOCK_HZ - 0.25 / CLOCK_HZ
     missed = mismatches(waveform.sample("dither", instants), expected, vdd)
     timing = edge_timing(waveform.time, waveform.column("clk"), waveform.column("dither"), vdd)
+    phases = read(work / "phases.txt")
+    margin = phi2d_margin(phases.time, phases.column("clk"), phases.column("dither"), phases.column("dith"),
+                          phases.column("phi2d"), vdd)
 
     print(f"lfsr_mismatches = {missed}")
     for name, value in timing.items():
         print_figure(name, value)
 
     # the loop benches replay the dither with delays typed in from this bench at tt
-    print_figure("dither_source_delay_error_ns", max(abs(timing["clk_to_dither_rise_ns"] - DELAY_NS[1]),
-                                                     abs(timing["clk_to_dither_fall_ns"] - DELAY_NS[0])))
+    print_figure("dither_source_delay_error_ns", source_delay_error(timing, DELAY_NS))
+    print_figure("dither_phi2d_margin_ns", margin)
 
 
 if __name__ == "__main__":

@@ -13,8 +13,8 @@ module test_entry_tb;
   localparam int Clocks = 40;
   localparam int HoldClocks = 20;
 
-  // rising edges after the one that first sees test until the LFSR's first step
-  localparam int Latency = 2;
+  // The LFSR first steps on the falling edge after rising edge capture + Latency.
+  localparam int Latency = 1;
 
   localparam logic [14:0] Seed = 15'h0421;
 
@@ -22,12 +22,17 @@ module test_entry_tb;
   logic rst_n = 1'b0;
   logic test = 1'b0;
   logic dither;
+  logic [12:0] test_code;
+  logic code_valid;
 
   test_logic dut (
       .clk(clk),
       .rst_n(rst_n),
       .test(test),
-      .dither(dither)
+      .y(1'b0),
+      .dither(dither),
+      .test_code(test_code),
+      .code_valid(code_valid)
   );
 
   always #(HalfPeriod) clk = ~clk;
@@ -40,6 +45,12 @@ module test_entry_tb;
     edge_times.push_back($realtime);
     edges++;
   end
+
+  // The LFSR steps on the falling edge, so it is read a step after it.
+  task automatic after_fall();
+    @(negedge clk);
+    #(Step);
+  endtask
 
   // reference LFSR, x^15 + x^14 + 1 from the seed
   logic [14:0] reference[Clocks + 1];
@@ -80,23 +91,24 @@ module test_entry_tb;
     int          toggles;
 
     @(posedge clk);
-    if (from_zero) force dut.lfsr = '0;
+    if (from_zero) force dut.dithering.lfsr = '0;
     #(offset);
     if (from_zero) begin
-      check(dut.lfsr === '0, {label, ": the register was not forced to zero"});
-      release dut.lfsr;
+      check(dut.dithering.lfsr === '0, {label, ": the register was not forced to zero"});
+      release dut.dithering.lfsr;
     end
     test = 1'b1;
     rise_time = $realtime;
 
-    // states[m] is read in the low half of the clock after the capture edge and m more edges
-    do @(negedge clk); while (edge_times[edge_times.size()-1] < rise_time);
+    // states[m] is read just after the falling edge that follows the capture edge and m more
+    // rising edges
+    do after_fall(); while (edge_times[edge_times.size()-1] < rise_time);
     capture = capture_edge(rise_time);
     on_edge = edge_times[capture] == rise_time;
     for (int m = 0; m <= Clocks; m++) begin
-      if (m > 0) @(negedge clk);
+      if (m > 0) after_fall();
       if (edges != capture + m + 1) $fatal(1, "%s: lost count of the clock edges", label);
-      states[m] = dut.lfsr;
+      states[m] = dut.dithering.lfsr;
       bits[m]   = dither;
     end
 
@@ -130,13 +142,13 @@ module test_entry_tb;
     #(offset) test = 1'b0;
     fall_time = $realtime;
 
-    do @(negedge clk); while (edge_times[edge_times.size()-1] < fall_time);
+    do after_fall(); while (edge_times[edge_times.size()-1] < fall_time);
     capture = capture_edge(fall_time);
     on_edge = edge_times[capture] == fall_time;
     wrong = 0;
     for (int m = 0; m <= HoldClocks + Latency + 1; m++) begin
-      if (m > 0) @(negedge clk);
-      if (m >= Latency + on_edge && (dut.lfsr !== Seed || dither !== Seed[14])) wrong++;
+      if (m > 0) after_fall();
+      if (m >= Latency + on_edge && (dut.dithering.lfsr !== Seed || dither !== Seed[14])) wrong++;
     end
     check(wrong == 0, $sformatf("%s: the register left the seed on %0d clocks after exit at %0.3f ns", label,
                                 wrong, offset));
@@ -149,18 +161,18 @@ module test_entry_tb;
     logic last;
 
     @(posedge clk);
-    #(offset) force dut.lfsr = '0;
+    #(offset) force dut.dithering.lfsr = '0;
     @(posedge clk);
-    #(Step) release dut.lfsr;
-    check(dut.lfsr === '0, {label, ": the register was not forced to zero"});
+    #(Step) release dut.dithering.lfsr;
+    check(dut.dithering.lfsr === '0, {label, ": the register was not forced to zero"});
 
     zeros = 0;
     toggles = 0;
     @(posedge clk);
     last = dither;
     repeat (Clocks) begin
-      @(negedge clk);
-      if (dut.lfsr === '0) zeros++;
+      after_fall();
+      if (dut.dithering.lfsr === '0) zeros++;
       if (dither !== last) toggles++;
       last = dither;
     end
@@ -186,10 +198,10 @@ module test_entry_tb;
 
     // reset, then the held seed
     repeat (3) @(negedge clk);
-    check(dut.lfsr === Seed && dither === Seed[14], "reset does not load the seed");
+    check(dut.dithering.lfsr === Seed && dither === Seed[14], "reset does not load the seed");
     rst_n = 1'b1;
     repeat (HoldClocks) @(negedge clk);
-    check(dut.lfsr === Seed && dither === Seed[14], "the register leaves the seed with test low");
+    check(dut.dithering.lfsr === Seed && dither === Seed[14], "the register leaves the seed with test low");
 
     foreach (offsets[index]) begin
       enter(offsets[index], 1'b0, $sformatf("entry %0d", index));

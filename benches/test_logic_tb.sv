@@ -8,18 +8,31 @@ module test_logic_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic test = 1'b0;
+  logic y = 1'b0;
   logic dither;
+  logic [12:0] test_code;
+  logic code_valid;
 
   test_logic dut (
       .clk(clk),
       .rst_n(rst_n),
       .test(test),
-      .dither(dither)
+      .y(y),
+      .dither(dither),
+      .test_code(test_code),
+      .code_valid(code_valid)
   );
 
   // Every output of the block, bit by bit, so a new port only widens this vector.
-  logic [0:0] outputs;
-  assign outputs = {dither};
+  logic [14:0] outputs;
+  assign outputs = {dither, code_valid, test_code};
+
+  // y of a relay at 6 MHz / 13, changing after the falling edge as the comparator's does
+  int y_phase = 0;
+  always @(negedge clk) begin
+    y_phase = (y_phase + 1) % 13;
+    y <= y_phase < 6;
+  end
 
   logic [$bits(outputs)-1:0] unknown = '0;
 
@@ -31,11 +44,13 @@ module test_logic_tb;
   endtask
 
   int clocks;
+  bit measure;
   int sequence_file;
   string sequence_path;
 
   initial begin
     if (!$value$plusargs("clocks=%d", clocks)) clocks = 40;
+    measure = !$test$plusargs("no_measurement");
     sequence_file = 0;
     if ($value$plusargs("sequence=%s", sequence_path)) begin
       sequence_file = $fopen(sequence_path, "w");
@@ -67,6 +82,14 @@ module test_logic_tb;
     #1 check_outputs();
     @(negedge clk) rst_n = 1'b1;
     repeat (4) @(negedge clk) check_outputs();
+
+    // a whole measurement, the latched code and test exit
+    if (measure) begin
+      repeat (1024 + 8192 + 8) @(negedge clk) check_outputs();
+      if (code_valid !== 1'b1) $fatal(1, "code_valid never rose in a whole measurement");
+      test = 1'b0;
+      repeat (4) @(negedge clk) check_outputs();
+    end
 
     if (sequence_file != 0) $fclose(sequence_file);
     $display("unknown_outputs = %0d", $countones(unknown));

@@ -1,4 +1,4 @@
-# test_logic to sky130_fd_sc_hd cells, for the transistor benches
+# dither_lfsr to sky130_fd_sc_hd cells, for the transistor benches
 yosys -import
 
 set liberty $::env(LIBERTY)
@@ -6,9 +6,9 @@ set out $::env(OUT)
 
 # cell pin directions for check
 read_liberty -lib $liberty
-read_slang rtl/test_logic.sv --top test_logic
-hierarchy -check -top test_logic
-synth -top test_logic -flatten
+read_slang rtl/dither_lfsr.sv --top dither_lfsr
+hierarchy -check -top dither_lfsr
+synth -top dither_lfsr -flatten
 
 # the kit's flow keeps probe and power-domain cells out of logic
 dfflibmap -liberty $liberty -dont_use *probe* -dont_use *lpflow*

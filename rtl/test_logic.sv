@@ -1,61 +1,35 @@
-// Test-mode logic of the modulator. The test pin is asynchronous, so it passes a two-flip-flop
-// synchroniser, and only the synchronised level (test_sync) acts on the logic. While test_sync
-// is low the 15-bit LFSR (x^15 + x^14 + 1) is held at its seed, so nothing toggles during
-// conversion and every test-mode entry replays the same dither; while it is high the LFSR steps
-// on every rising clk edge and its top bit drives the dither plate of I1 straight from a flip-flop.
+// Test logic of the modulator: the dither source and the notch counter behind one synchroniser
 `timescale 1ns / 1ps
 
 module test_logic (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic test,
-    output logic dither
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        test,
+    input  logic        y,
+    output logic        dither,
+    output logic [12:0] test_code,
+    output logic        code_valid
 );
 
-  localparam int unsigned LfsrWidth = 15;
+  logic test_sync;
+  logic sync_rst_n;
 
-  // A single-one seed sits right after the sequence's run of fourteen zeros and would hold
-  // the dither low for the first clocks of test mode. This one starts in a well-mixed stretch.
-  localparam logic [LfsrWidth-1:0] LfsrSeed = 15'h0421;
+  dither_lfsr dithering (
+      .clk(clk),
+      .rst_n(rst_n),
+      .test(test),
+      .dither(dither),
+      .test_sync(test_sync),
+      .sync_rst_n(sync_rst_n)
+  );
 
-  // reset release
-  // A release inside the recovery window could let the set and the cleared bits leave reset
-  // on different edges, so every flip-flop below is released by this synchronised copy.
-  logic [1:0] release_sync;
-  logic       core_rst_n;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) release_sync <= '0;
-    else release_sync <= {release_sync[0], 1'b1};
-  end
-
-  assign core_rst_n = release_sync[1];
-
-  // test synchroniser
-  logic [1:0] test_meta;
-  logic       test_sync;
-
-  always_ff @(posedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) test_meta <= '0;
-    else test_meta <= {test_meta[0], test};
-  end
-
-  assign test_sync = test_meta[1];
-
-  // dither LFSR
-  // The all-zero state is not on the sequence, so it only follows an upset. Forcing a one into
-  // the feedback there restarts the sequence and leaves every other transition as it was.
-  logic [LfsrWidth-1:0] lfsr;
-  logic                 feedback;
-
-  assign feedback = (lfsr[14] ^ lfsr[13]) | (lfsr == '0);
-
-  always_ff @(posedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) lfsr <= LfsrSeed;
-    else if (!test_sync) lfsr <= LfsrSeed;
-    else lfsr <= {lfsr[LfsrWidth-2:0], feedback};
-  end
-
-  assign dither = lfsr[LfsrWidth-1];
+  notch_counter counter (
+      .clk(clk),
+      .rst_n(sync_rst_n),
+      .test_sync(test_sync),
+      .y(y),
+      .test_code(test_code),
+      .code_valid(code_valid)
+  );
 
 endmodule

@@ -2,7 +2,9 @@
 
 .subckt sable_notch vdd vss vin vcm vrefp vrefn ibias clk test rst_n y
 xloop vdd vss vin vcm vrefp vrefn ibias clk test dither y modulator_loop
-xlogic clk rst_n test dither vdd vss test_logic
+* Only the dither part of test_logic is on transistors. Its synchronised test and reset feed
+* the notch counter, which is verified in RTL and through the flow.
+xlogic clk rst_n test dither test_sync sync_rst_n vdd vss dither_lfsr
 cw_dither dither vss 20f
 .ends sable_notch
 

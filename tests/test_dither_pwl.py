@@ -19,7 +19,8 @@ def test_rising_edge_crosses_half_vdd_one_cell_delay_after_the_clock():
     assert points[0] == (0.0, 0)
     rise_start, rise_end = points[1], points[2]
     assert (rise_start[0] + rise_end[0]) / 2 == pytest.approx(1000.0 + dither_pwl.DELAY_NS[1])
-    assert rise_end[0] - rise_start[0] == pytest.approx(0.4519 / 0.8)
+    assert rise_end[0] - rise_start[0] == pytest.approx(dither_pwl.RAMP_NS[1])
+    assert dither_pwl.DELAY_NS[1] != dither_pwl.DELAY_NS[0]
     assert (rise_start[1], rise_end[1]) == (0, 1)
     assert (points[3][0] + points[4][0]) / 2 == pytest.approx(1200.0 + dither_pwl.DELAY_NS[0])
     assert (points[3][1], points[4][1]) == (1, 0)
@@ -38,11 +39,13 @@ def test_garbled_or_short_runs_fail(text):
 
 def test_rtl_starts_the_dither_from_its_seed_after_the_synchroniser(tmp_path):
     # rst_n is released before edge 2, so core reset leaves on edge 3, test is seen on edges 4
-    # and 5, the LFSR steps from edge 6, and the seed 15'h0421 brings its first one on step 4
+    # and 5, the LFSR steps on the falling edges from the one after edge 5, and the seed
+    # 15'h0421 brings its first one on step 4, half a clock after edge 8
     edges = dither_pwl.dither_edges(PERIOD, FIRST, 20.5, 0.0, 20 * PERIOD, tmp_path)
     assert edges[0] == (pytest.approx(0.002, abs=0.002), 0)
     assert edges[1][1] == 1
-    assert edges[1][0] == pytest.approx(FIRST + 8 * PERIOD, abs=0.01)
+    assert edges[1][0] == pytest.approx(FIRST + 7.5 * PERIOD, abs=0.01)
+    assert edges[2] == (pytest.approx(FIRST + 8.5 * PERIOD, abs=0.01), 0)
 
 
 def test_rtl_holds_the_dither_while_test_is_low(tmp_path):

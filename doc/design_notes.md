@@ -78,6 +78,14 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **Two `signoff sim` runs of one bench at once collide.** The second is refused or empties the first one's folder. Parallel corners each get their own `--out`.
 
+**The dither plate moved before I1's virtual-ground gate was off.** The LFSR stepped on the rising clk edge, which also ends phi2, the phase in which I1 takes the dither plate's charge. The LFSR now steps on the falling edge, so the plate net dith moves while the plate is parked at vcm, and phi2d connects it about 10 ns later at tt. The synchroniser and the held seed are unchanged, so the first step comes half a clock earlier after test rises. The lfsr bench now measures the time from dith leaving its level by 5 mV to phi2d rising, with clock_gen driven from clk, and holds it to 2 ns at every corner (dither_phi2d_margin).
+
+**clock_gen made the lfsr bench five times longer.** At the reltol of 1e-4 that the flip-flops need, the clock generator alone took about 400 time points a clock, against about 80 for the logic, and the bench ran 11 minutes at tt under load. The bench now makes two runs. The sequence run covers the 40 clocks against the RTL with the clock generator's input parked, and the phase run drives it from clk and raises test as early as the synchroniser allows, so the dither's first rise and fall come by the eighth clock. A charge tolerance of 1e-13 took another 40% of the phase run's points and moved the clk-to-dither delays by under 0.03 ns. At 1e-12 the delays halved, and a reltol of 1e-3 had the same effect.
+
+**The entry bench read the LFSR on the edge that steps it.** With the LFSR on the falling edge, a read at `@(negedge clk)` raced with the register's update. The bench now reads a step after the falling edge.
+
+**The counter's test code is cleared on test exit.** test_code and code_valid are cleared as soon as the synchronised test falls, and every entry starts the 1024-clock delay again, so a tester never reads a code from an earlier entry. The counter bench exits in the delay, in the window and on the code's own edge, and checks the next entry's code.
+
 ## Resonator core
 
 **The first test-mode run oscillated 1.6% low with twice the planned damping.** The phase sources of a private check overlapped phi2d with the next phi1 by about 1 ns, which shorted V2 to I2's virtual ground through the toggled damping plate. With the phases non-overlapping, the relay runs at 455.2 kHz. The clock generator's non-overlap rows (3 to 8 ns at every corner) guard the real circuit against the same fault.
