@@ -198,7 +198,7 @@ testcode-mapping: netlists
 	mkdir -p $(MAPPING_RUNS) doc/records
 	signoff sim signoff/modulator.toml model --corner tt --samples 0 -j 1 --out $(MAPPING_RUNS)/blocks \
 		> $(MAPPING_RUNS)/blocks.log
-	$(PYTHON) -m sable_notch.mapping $(MAPPING_RUNS)/blocks/spec/model/tt/model.params --test-logic rtl/test_logic.sv \
+	$(PYTHON) -m sable_notch.mapping $(MAPPING_RUNS)/blocks/spec/model/tt/model.params \
 		--jobs 2 --folder $(MAPPING_RUNS)/sweep --out sable_notch/testcode_mapping.txt --record doc/records/$@.md
 
 clean:

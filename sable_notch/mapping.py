@@ -88,12 +88,12 @@ def main(argv=None):
     parser.add_argument("--command", default="make testcode-mapping", help="command named in both files")
     parser.add_argument("--folder", help="run folder (a new temporary one by default)")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--test-logic", default=None, help="RTL of the test logic")
+    parser.add_argument("--test-logic", default=None, nargs="+", help="RTL files of the test logic (default the three in rtl/)")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
     params = read_params(args.params)
-    test_logic = args.test_logic or str(TEST_LOGIC.relative_to(ROOT))
+    test_logic = ", ".join(args.test_logic or [str(path.relative_to(ROOT)) for path in TEST_LOGIC])
     with tempfile.TemporaryDirectory(prefix="sable_notch_mapping_") as scratch:
         model = LoopModel(args.folder or scratch, args.test_logic)
         points = sweep(model, params, jobs=args.jobs)

@@ -16,7 +16,7 @@ from .waveform import WaveformError, print_figure, run_command
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = (ROOT / "model/loop_model.sv", ROOT / "model/model_tb.sv")
-TEST_LOGIC = ROOT / "rtl/test_logic.sv"
+TEST_LOGIC = tuple(ROOT / "rtl" / name for name in ("test_logic.sv", "dither_lfsr.sv", "notch_counter.sv"))
 MAPPING = Path(__file__).resolve().parent / "testcode_mapping.txt"
 
 PARAMETERS = ("p1", "p2", "k1", "k2", "d1", "d2", "b", "q1", "q2", "c1", "c2", "c1t", "c2t", "s1", "s2",
@@ -224,7 +224,11 @@ class LoopModel:
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.compiled = self.folder / "model.vvp"
-        sources = [str(path) for path in model_sources] + [str(test_logic or TEST_LOGIC)]
+        if test_logic is None:
+            test_logic = TEST_LOGIC
+        elif isinstance(test_logic, (str, Path)):
+            test_logic = (test_logic,)
+        sources = [str(path) for path in list(model_sources) + list(test_logic)]
         for source in sources:
             if not Path(source).is_file():
                 raise ModelError(f"model source {source} is missing")
@@ -376,7 +380,7 @@ def main(argv=None):
     parser.add_argument("params", help="parameter file")
     parser.add_argument("--folder", help="run folder (a new temporary one by default)")
     parser.add_argument("--mapping", default=str(MAPPING), help="the test code's mapping")
-    parser.add_argument("--test-logic", default=None, help=f"RTL of the test logic (default {TEST_LOGIC})")
+    parser.add_argument("--test-logic", default=None, nargs="+", help="RTL files of the test logic (default the three in rtl/)")
     args = parser.parse_args(argv)
 
     params = read_params(args.params)

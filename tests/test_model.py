@@ -448,7 +448,7 @@ def test_mapping_that_ignores_the_code_fails(model, typical):
 
 def test_command_line(tmp_path):
     command = [sys.executable, "-m", "sable_notch.model", str(case("model_typical.params")),
-               "--folder", str(tmp_path), "--test-logic", str(loop.TEST_LOGIC)]
+               "--folder", str(tmp_path), "--test-logic"] + [str(path) for path in loop.TEST_LOGIC]
     done = subprocess.run(command, capture_output=True, text=True, timeout=120, cwd=ROOT)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.strip().splitlines()]
