@@ -31,8 +31,10 @@ LIMIT_INPUT_V = 1e-3
 THRESHOLD_STEP_V = 5e-5
 THRESHOLD_RANGE_V = 0.02
 
-# the last part of each integrating phase, over which the settling error is read
+# the last part of each integrating phase, over which the settling error is read, and the
+# least spread of x2 that tells the damping from I2's constant step
 SETTLING_WINDOW_S = 5e-9
+SPREAD_V = 0.1
 
 # The integrating phase's output noise, doubled for the sampling phase, whose switches put
 # about the same kT/C on the same capacitors. ngspice has no periodic noise analysis, so
@@ -187,37 +189,40 @@ def phase_ends(ports, clocks):
 
 
 def loop_terms(path, terms, ports, threshold=VCM, vcm=VCM):
-    """Constant steps, damping and settling from a clock and a half of the loop in test mode.
+    """Constant steps, damping and settling from the loop in test mode, dither held low.
 
-    The run starts in phi2 with every plate settled, so its first phi1 is a whole I2 update
-    from the start states; a whole clock follows. The dither is held low. Given the
-    coefficients from the charge transfers, I1's residual is its constant step, and I2's
-    two residuals give its constant step and the damping.
+    The run starts from set states in phi2, and the op-amps settle from that start through the
+    first phi1, so the two clocks from the first end of phi1 are taken. Given the coefficients
+    from the charge transfers, I1's residuals give its constant step, and I2's two residuals
+    its constant step and the damping. The damping is measured here and not from charge
+    transfers, because its switches' charge grows with x2: the plate's small-signal
+    capacitance reads about 5% more damping than the loop shows.
     """
     waveform = read(path)
-    period, rise = clock(ports)
-    ends_phi1, ends_phi2 = phase_ends(ports, 1)
-    start = rise - 1e-9
-    x1 = waveform.sample("x1", np.concatenate([[start], ends_phi1])) - vcm
-    x2 = waveform.sample("x2", np.concatenate([[start], ends_phi1])) - vcm
-    # y before the first phi1 and y after the first decision, each in its valid window
-    y = to_bits(waveform.sample("y", [rise / 2, ends_phi1[0] + period / 4]), threshold)
+    period, _ = clock(ports)
+    ends_phi1, ends_phi2 = phase_ends(ports, 2)
+    x1 = waveform.sample("x1", ends_phi1) - vcm
+    x2 = waveform.sample("x2", ends_phi1) - vcm
+    # each decision, in its valid window
+    y = to_bits(waveform.sample("y", ends_phi1[:-1] + period / 4), threshold)
 
     p1, k1, k2, p2, t, g = (terms[name] for name in ("p1", "k1", "k2", "p2", "t", "g"))
-    residual1 = x1[2] - (p1 * x1[1] - k1 * x2[1] - g)
+    constant1 = x1[1:] - (p1 * x1[:-1] - k1 * x2[:-1] - g)
     residual2 = x2[1:] - (p2 * x2[:-1] + k2 * x1[1:] + t * y)
-    if abs(x2[0] - x2[1]) < 0.1:
-        raise BlockError(f"{path}: x2 moved only {1e3 * abs(x2[0] - x2[1]):.4g} mV, too little to tell damping "
+    if abs(x2[0] - x2[1]) < SPREAD_V:
+        raise BlockError(f"{path}: x2 took {1e3 * x2[0]:.4g} and {1e3 * x2[1]:.4g} mV, too close to tell the damping "
                          "from the constant step")
     damping, constant2 = np.linalg.solve(np.column_stack([-x2[:-1], np.ones(2)]), residual2)
 
-    # share of each step still moving over the phase's last 5 ns
+    # share of the first clock's step still moving over the phase's last 5 ns
     settle = []
     for column, end, begin in (("x1", ends_phi2[0], ends_phi1[0]), ("x2", ends_phi1[1], ends_phi2[0])):
         final, earlier = waveform.sample(column, [end, end - SETTLING_WINDOW_S])
         step = final - waveform.sample(column, [begin])[0]
+        if abs(step) < SPREAD_V / 2:
+            raise BlockError(f"{path}: {column} took a step of under {500 * SPREAD_V:g} mV in its integrating phase")
         settle.append(float(abs(final - earlier) / abs(step)))
-    return dict(c1t=float(residual1), c2t=float(constant2), dmp=float(damping), s1=settle[0], s2=settle[1])
+    return dict(c1t=float(np.mean(constant1)), c2t=float(constant2), dmp=float(damping), s1=settle[0], s2=settle[1])
 
 
 def parameters(folder, ports, seed):
