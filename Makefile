@@ -11,7 +11,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout array-png test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch testmode-long notch-extraction run-times method-check crossed-corners testcode-mapping clean
+.PHONY: all netlists layout array-png test sim reset-test entry-test miller-sweep notch-trim testmode-mismatch testmode-long notch-extraction run-times method-check crossed-corners testcode-mapping datasheet-plots clean
 
 all: netlists
 
@@ -186,6 +186,13 @@ testcode-mapping: netlists
 		> $(MAPPING_RUNS)/blocks.log
 	$(PYTHON) -m sable_notch.mapping $(MAPPING_RUNS)/blocks/spec/model/tt/model.params --test-logic rtl/test_logic.sv \
 		--jobs 2 --folder $(MAPPING_RUNS)/sweep --out sable_notch/testcode_mapping.txt --record doc/records/$@.md
+
+# the datasheet's plots and doc/plots.md, from the last full sign-off run of the modulator, the
+# mapping's sweep and the core's GDS; PLOTS_ARGS can name other inputs or add --run-model. $(PYTHON)
+# needs matplotlib (pip install -e '.[plot]') and klayout.db.
+PLOTS_ARGS ?=
+datasheet-plots: netlists
+	$(PYTHON) benches/datasheet_plots.py $(PLOTS_ARGS)
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """The test code's fixed mapping, notch = alpha code + beta, fitted over a notch and offset sweep."""
 
 import argparse
+import csv
 import datetime
 import sys
 import tempfile
@@ -17,6 +18,8 @@ from .waveform import print_figure, run_command
 
 NOTCH_SHIFTS_PCT = tuple(np.round(np.linspace(-1.5, 1.5, 25), 6))
 OFFSETS_MV = (-15.0, -10.0, -5.0, 0.0, 5.0, 10.0, 15.0)
+GRID_NAME = "grid.csv"
+GRID_COLUMNS = ("shift_pct", "offset_mv", "code", "notch_hz")
 
 
 @dataclass
@@ -52,6 +55,45 @@ def sweep(model, params, shifts_pct=NOTCH_SHIFTS_PCT, offsets_mv=OFFSETS_MV, job
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         codes = list(pool.map(lambda case: model.test_code(case[2]), cases))
     return [Point(shift, offset, code, notch(case).frequency_hz) for (shift, offset, case), code in zip(cases, codes)]
+
+
+# the grid as a CSV in the run folder
+
+def write_grid(points, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(GRID_COLUMNS)
+        for point in points:
+            writer.writerow([repr(float(point.shift_pct)), repr(float(point.offset_mv)), int(point.code),
+                             repr(float(point.notch_hz))])
+    return path
+
+
+def read_grid(path):
+    """The points of a grid file; a missing file, another header or a garbled row fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: can't be read ({error})") from None
+    rows = list(csv.reader(lines))
+    if not rows or tuple(rows[0]) != GRID_COLUMNS:
+        raise ModelError(f"{path}: the first line must be {','.join(GRID_COLUMNS)}")
+    points = []
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            if len(row) != len(GRID_COLUMNS):
+                raise ValueError
+            shift, offset, notch_hz = float(row[0]), float(row[1]), float(row[3])
+            point = Point(shift, offset, int(row[2]), notch_hz)
+        except ValueError:
+            raise ModelError(f"{path}, line {number} is garbled: {','.join(row)[:80]}") from None
+        if not all(np.isfinite([shift, offset, notch_hz])) or notch_hz <= 0:
+            raise ModelError(f"{path}, line {number}: a value is not finite or the notch is not positive")
+        points.append(point)
+    if len(points) < 2:
+        raise ModelError(f"{path}: {len(points)} points, too few for a line")
+    return points
 
 
 def record(points, mapping, errors, checks, params_path, command, test_logic, seconds):
@@ -97,6 +139,7 @@ def main(argv=None):
     with tempfile.TemporaryDirectory(prefix="sable_notch_mapping_") as scratch:
         model = LoopModel(args.folder or scratch, args.test_logic)
         points = sweep(model, params, jobs=args.jobs)
+        write_grid(points, model.folder / GRID_NAME)
         codes = [point.code for point in points]
         notches_hz = [point.notch_hz for point in points]
         mapping = fit_mapping(codes, notches_hz)

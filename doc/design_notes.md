@@ -172,3 +172,11 @@ Rejected points come from the truncation-error test, not from Newton failures, s
 **A loop transient for the constant steps costs most of a model sample.** Two whole clocks of the loop took about 9 s alone at tt, at 20 ms a time point against the tone run's 11 ms, because the run starts from set states and the op-amps slew at once. The run now starts in phi2 with every plate settled, so its first phi1 is already a whole I2 update, and it stops after a clock and a half (261 ns). That gives I1's constant step from one clock and I2's constant step and damping from two. A model sample still takes about 22 s alone at tt, block runs included, against its 20 s bound (run_budget in signoff/pending).
 
 **The comparator's threshold needs its own small circuit.** A bisection of two-clock decisions on the coefficient circuit, with the op-amps and the core beside the comparator, took 4.5 minutes for 24 trials. On the comparator with its clock generator alone, ten single decisions take about 3 s. The comparator there does not get the mismatch draw that it has in the loop, because ngspice draws in instance order. A run that bisected after a high and after a low decision read the same threshold within its 0.02 mV step at tt, so the model's hysteresis is zero.
+
+## Datasheet plots
+
+**The test-mode plot found one clock fewer than the bench.** The deck stops at 50.01 µs, a little after the first clock edge plus 300 periods, so counting whole periods after the first edge gave 299 clocks, while the bench's settled window runs to clock 299. A clock is now counted when the end of its phi2, 1 ns before the next edge, lies inside the record, as the bench's own sampling does.
+
+**The first plots came out at 73 to 95 kB.** Antialiased lines over 3300 spectrum bins, or 300 clocks of two states, put many shades into a 640 px PNG. Each figure is now reduced to 256 colours before it is written, which takes them to 11 to 39 kB with no change that can be seen at that width.
+
+**`make datasheet-plots` could not find matplotlib under `$(PYTHON_EXE)`.** That interpreter is the tools' own virtual environment, which does not see the packages that pip installs for `python3`. The target runs `$(PYTHON)`, which sees both matplotlib and klayout.db on this machine.
