@@ -201,5 +201,12 @@ testcode-mapping: netlists
 	$(PYTHON) -m sable_notch.mapping $(MAPPING_RUNS)/blocks/spec/model/tt/model.params \
 		--jobs 2 --folder $(MAPPING_RUNS)/sweep --out sable_notch/testcode_mapping.txt --record doc/records/$@.md
 
+# the datasheet's plots and doc/plots.md, from the last full sign-off run of the modulator, the
+# mapping's sweep and the core's GDS; PLOTS_ARGS can name other inputs or add --run-model. $(PYTHON)
+# needs matplotlib (pip install -e '.[plot]') and klayout.db.
+PLOTS_ARGS ?=
+datasheet-plots: netlists
+	$(PYTHON) benches/datasheet_plots.py $(PLOTS_ARGS)
+
 clean:
 	rm -rf build

@@ -201,3 +201,11 @@ Rejected points come from the truncation-error test, not from Newton failures, s
 The dither now moves the relay less against its amplitude, so the lock sweep of the test code's mapping must be made with this size.
 
 **The comparator decides on V2 a few ns after the phase end, not on the phase-end state.** The bench saves the comparator's hold nodes and its sampler gate latchc. Both samplers are off once latchc rises through 0.8 V, 2.3 ns (ff_cold) to 4.0 ns (ss_hot) after the falling edge, and the tail turns on two inverters later. The held difference gp - gn there differs from V2 - vcm at the phase end by 0.9 to 2.3 mV rms, about 1% of x2 plus a constant of -1.5 to +0.7 mV, because V2 still settles after I2's virtual-ground switch opens. The thresholds that agree with every decision of the window run from -2.88 to 5.31 mV at tt, -4.71 to 0.23 mV at ss_cold, -0.42 to 4.48 mV at ss_hot and -1.93 to 4.30 mV at ff_cold. Note that the sampling points are the simulator's own, about 50 to 100 ps apart at the edges, and that the held difference still moves by up to about 1 mV at 200 mV between the latchc crossing and the tail.
+
+## Datasheet plots
+
+**The test-mode plot found one clock fewer than the bench.** The deck stops at 50.01 µs, a little after the first clock edge plus 300 periods, so counting whole periods after the first edge gave 299 clocks, while the bench's settled window runs to clock 299. A clock is now counted when the end of its phi2, 1 ns before the next edge, lies inside the record, as the bench's own sampling does.
+
+**The first plots came out at 73 to 95 kB.** Antialiased lines over 3300 spectrum bins, or 300 clocks of two states, put many shades into a 640 px PNG. Each figure is now reduced to 256 colours before it is written, which takes them to 11 to 39 kB with no change that can be seen at that width.
+
+**`make datasheet-plots` could not find matplotlib under `$(PYTHON_EXE)`.** That interpreter is the tools' own virtual environment, which does not see the packages that pip installs for `python3`. The target runs `$(PYTHON)`, which sees both matplotlib and klayout.db on this machine.
