@@ -4,14 +4,7 @@ lfsr: the dither part of test_logic on transistors against the RTL dither sequen
 .param tfirst = 250n
 * test rises a quarter clock before an edge, as in the Icarus bench, so the synchroniser's
 * latency is not left to a race between test and clk
-.param test_clocks = 19.75
-.param ttest = {tfirst + test_clocks * tclk}
-
-* Two runs. The sequence run follows the RTL for 40 clocks with the clock generator parked,
-* because its edges take five times the time points of the logic's at this reltol. The phase
-* run then drives the generator from clk and raises test as early as the synchroniser allows,
-* for the dither's first rise and fall against phi2d.
-.param phases_on = 0
+.param ttest = {tfirst + 19.75 * tclk}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -38,7 +31,14 @@ xdac vss test dither vrefp vrefn vcm dac1 dac2 dact dith testb vdd vss feedback_
 cwire dither vss 20f
 
 * phases from clk as in the loop, 0.3 pF on each
-rphases clk clk_phases r={phases_on > 0.5 ? 1m : 1t}
+* At the reltol below the clock generator takes about five times the logic's time points, so
+* clk reaches it only for the two clocks of the dither's first rise and fall, on falling edges
+* 24 and 25. The switch closes and opens while clk is low, where the generator rests in phi2 as
+* it does between edges. With the switch closed a clock earlier the margin read the same within 1 ps.
+.param tphases = {tfirst + 23.75 * tclk}
+vphases phases_on 0 pwl(0 0 {tphases} 0 {tphases + 1n} 1 {tphases + 2 * tclk} 1 {tphases + 2 * tclk + 1n} 0)
+sphases clk clk_phases phases_on 0 phases_switch
+.model phases_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 rpark clk_phases vss 1meg
 xclock clk_phases phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db latch vdd vss clock_gen
 cphi1 phi1 vss 0.3p
@@ -60,29 +60,18 @@ xs1dr_p dith phi2db d1a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.
 xcd1 vcm d1a sky130_fd_pr__cap_mim_m3_1 w=1.845 l=1.845
 cw_dith dith vss 20f
 
-.save v(clk) v(rst_n) v(test) v(dither) v(dith) v(phi2d) v(test_sync) v(sync_rst_n)
+.save v(clk) v(rst_n) v(test) v(dither) v(dith) v(phi2d) v(phases_on)
 
 * Keep reltol tight. At the default, ngspice steps coarsely through the clock edge and the kit's
 * flip-flops (no junction areas) can switch before clk crosses, so the next bit takes the new value.
-* The charge tolerance is ten times the default: that took 40% of the phase run's time points and
-* moved the clk-to-dither delays at tt by under 0.03 ns, where 1e-12 halved them.
-.option reltol=1e-4 chgtol=1e-13
+.option reltol=1e-4
 .tran 5n 7u
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 7u
-wrdata lfsr.txt v(clk) v(rst_n) v(test) v(dither) v(dith)
-
-* clk from 120 ns and test before edge 2, seen on edges 2 and 3, so the dither rises on
-* falling edge 6 and falls on 7
-alterparam phases_on = 1
-alterparam tfirst = 120n
-alterparam test_clocks = 1.75
-reset
-tran 5n 1.5u
-wrdata phases.txt v(clk) v(dither) v(dith) v(phi2d) v(test_sync) v(sync_rst_n) v(test) v(rst_n)
+run
+wrdata lfsr.txt v(clk) v(rst_n) v(test) v(dither) v(dith) v(phi2d) v(phases_on)
 .endc
 
 .end

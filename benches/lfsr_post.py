@@ -74,23 +74,24 @@ def source_delay_error(timing, delays):
     return max(abs(timing["clk_to_dither_rise_ns"] - delays[1]), abs(timing["clk_to_dither_fall_ns"] - delays[0]))
 
 
-def phi2d_margin(time, clk, dither, dith, phi2d, vdd, threshold=MOVE_V):
-    """Least time in ns from the dither plate net's move to phi2d rising, over every dither change.
+def phi2d_margin(time, clk, dither, dith, phi2d, enabled, vdd, threshold=MOVE_V):
+    """Least time in ns from the dither plate net's move to phi2d rising, over the dither changes
+    launched while the clock generator is enabled; a rise and a fall must both be among them.
 
     The move is the first instant after the falling clk edge that launched the change at which
     dith is more than threshold off its level at that edge; phi2d rises at half vdd.
     """
     clock_edges = crossings(time, clk, vdd / 2, False)
     phi2d_rises = crossings(time, phi2d, vdd / 2, True)
-    changes = np.sort(np.concatenate([crossings(time, dither, vdd / 2, True), crossings(time, dither, vdd / 2, False)]))
-    if changes.size == 0:
-        raise WaveformError("the dither never changes, so its margin to phi2d can't be read")
-    margins = []
-    for change in changes:
+    changes = [(change, rising) for rising in (True, False) for change in crossings(time, dither, vdd / 2, rising)]
+    margins, kinds = [], set()
+    for change, rising in sorted(changes):
         before = clock_edges[clock_edges < change]
         if before.size == 0 or change - before[-1] > 0.25 / CLOCK_HZ:
             raise WaveformError(f"the dither change at {change:.6g} s follows no falling clk edge")
         launch = before[-1]
+        if np.interp(launch, time, enabled) < 0.5:
+            continue
         after = phi2d_rises[phi2d_rises > launch]
         if after.size == 0 or after[0] - launch > 0.5 / CLOCK_HZ:
             raise WaveformError(f"phi2d does not rise in the half clock after the falling edge at {launch:.6g} s")
@@ -106,6 +107,10 @@ def phi2d_margin(time, clk, dither, dith, phi2d, vdd, threshold=MOVE_V):
             offset = np.abs(dith[index - 1] - level), np.abs(dith[index] - level)
             move = time[index - 1] + (threshold - offset[0]) / (offset[1] - offset[0]) * (time[index] - time[index - 1])
         margins.append(after[0] - move)
+        kinds.add(rising)
+    if kinds != {True, False}:
+        raise WaveformError("the dither does not both rise and fall while the clock generator runs, "
+                            "so its margin to phi2d can't be read")
     return 1e9 * min(margins)
 
 
@@ -123,10 +128,10 @@ def main():
     # a quarter clock before each rising edge, well after the falling edge's clk-to-q
     instants = FIRST_EDGE_S + np.arange(CLOCKS + 1) / CLOCK_HZ - 0.25 / CLOCK_HZ
     missed = mismatches(waveform.sample("dither", instants), expected, vdd)
-    timing = edge_timing(waveform.time, waveform.column("clk"), waveform.column("dither"), vdd)
-    phases = read(work / "phases.txt")
-    margin = phi2d_margin(phases.time, phases.column("clk"), phases.column("dither"), phases.column("dith"),
-                          phases.column("phi2d"), vdd)
+    clk, dither = waveform.column("clk"), waveform.column("dither")
+    timing = edge_timing(waveform.time, clk, dither, vdd)
+    margin = phi2d_margin(waveform.time, clk, dither, waveform.column("dith"), waveform.column("phi2d"),
+                          waveform.column("phases_on"), vdd)
 
     print(f"lfsr_mismatches = {missed}")
     for name, value in timing.items():

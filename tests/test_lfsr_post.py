@@ -67,7 +67,8 @@ def plate_and_phase(moves, phi2d_delays, dither_delay=0.5e-9, step=0.8, ramp=2e-
         phi2d_corners += [(middle - 0.5e-9, 0), (middle + 0.5e-9, VDD), (middle + 50e-9, VDD), (middle + 51e-9, 0)]
     dith_corners.append((time[-1], level))
     phi2d_corners.append((time[-1], 0))
-    return time, clk, dither, np.interp(time, *zip(*dith_corners)), np.interp(time, *zip(*phi2d_corners))
+    return (time, clk, dither, np.interp(time, *zip(*dith_corners)), np.interp(time, *zip(*phi2d_corners)),
+            np.ones_like(time))
 
 
 def test_crossings_interpolate():
@@ -122,31 +123,41 @@ def test_source_delay_error_takes_the_worse_edge(rise, fall, worst):
 ])
 def test_phi2d_margin_known_answer(moves, phi2d_delays, least):
     # 0.8 V over 2 ns leaves a 5 mV band in 12.5 ps; the least of the two changes is taken in both orders
-    time, clk, dither, dith, phi2d = plate_and_phase(moves, phi2d_delays)
-    margin = phi2d_margin(time, clk, dither, dith, phi2d, VDD)
+    time, clk, dither, dith, phi2d, enabled = plate_and_phase(moves, phi2d_delays)
+    margin = phi2d_margin(time, clk, dither, dith, phi2d, enabled, VDD)
     assert margin == pytest.approx(1e9 * least - 0.0125, abs=2e-3)
 
 
 def test_phi2d_margin_ignores_a_move_under_5_mv():
-    time, clk, dither, dith, phi2d = plate_and_phase((0.8e-9, 0.8e-9), (10e-9, 10e-9))
+    time, clk, dither, dith, phi2d, enabled = plate_and_phase((0.8e-9, 0.8e-9), (10e-9, 10e-9))
     launch = falling(1)
     dith = dith + np.where((time > launch + 0.1e-9) & (time < launch + 0.3e-9), 4e-3, 0.0)
-    assert phi2d_margin(time, clk, dither, dith, phi2d, VDD) == pytest.approx(9.1875, abs=2e-3)
+    assert phi2d_margin(time, clk, dither, dith, phi2d, enabled, VDD) == pytest.approx(9.1875, abs=2e-3)
 
 
 def test_phi2d_margin_goes_negative_for_a_late_move():
-    time, clk, dither, dith, phi2d = plate_and_phase((12e-9, 0.8e-9), (10e-9, 10e-9))
-    assert phi2d_margin(time, clk, dither, dith, phi2d, VDD) == pytest.approx(-2.0125, abs=2e-3)
+    time, clk, dither, dith, phi2d, enabled = plate_and_phase((12e-9, 0.8e-9), (10e-9, 10e-9))
+    assert phi2d_margin(time, clk, dither, dith, phi2d, enabled, VDD) == pytest.approx(-2.0125, abs=2e-3)
+
+
+def test_phi2d_margin_skips_changes_while_the_clock_generator_is_parked():
+    # The second change gives 1.2 ns with the generator running. Launched with it parked, it is
+    # skipped rather than refused for its missing phi2d, which leaves a rise alone.
+    time, clk, dither, dith, phi2d, enabled = plate_and_phase((0.8e-9, 8.8e-9), (10e-9, 10e-9))
+    parked = np.where(time > falling(2) - 10e-9, 0.0, 1.0)
+    with pytest.raises(WaveformError, match="both rise and fall"):
+        phi2d_margin(time, clk, dither, dith, phi2d * parked, parked, VDD)
+    assert phi2d_margin(time, clk, dither, dith, phi2d, enabled, VDD) == pytest.approx(1.1875, abs=2e-3)
 
 
 def test_phi2d_margin_without_a_move_or_phi2d_is_refused():
-    time, clk, dither, dith, phi2d = plate_and_phase((0.8e-9, 0.8e-9), (10e-9, 10e-9))
+    time, clk, dither, dith, phi2d, enabled = plate_and_phase((0.8e-9, 0.8e-9), (10e-9, 10e-9))
     with pytest.raises(WaveformError, match="dith does not move"):
-        phi2d_margin(time, clk, dither, np.full_like(dith, 0.5), phi2d, VDD)
+        phi2d_margin(time, clk, dither, np.full_like(dith, 0.5), phi2d, enabled, VDD)
     with pytest.raises(WaveformError, match="phi2d does not rise"):
-        phi2d_margin(time, clk, dither, dith, np.zeros_like(phi2d), VDD)
-    with pytest.raises(WaveformError, match="never changes"):
-        phi2d_margin(time, clk, np.zeros_like(dither), dith, phi2d, VDD)
+        phi2d_margin(time, clk, dither, dith, np.zeros_like(phi2d), enabled, VDD)
+    with pytest.raises(WaveformError, match="both rise and fall"):
+        phi2d_margin(time, clk, np.zeros_like(dither), dith, phi2d, enabled, VDD)
 
 
 def test_mismatches_count_wrong_and_weak_bits():
@@ -174,7 +185,7 @@ def test_garbled_waveform_fails(tmp_path):
     assert "error:" in done.stderr
 
 
-def test_missing_phase_run_fails(tmp_path):
+def test_record_without_the_plate_net_fails(tmp_path):
     # a whole sequence run whose dither rises after falling edge 22 and falls after 23
     clk_corners, first = [(0, 0)], 250e-9
     for edge in range(43):
@@ -187,7 +198,7 @@ def test_missing_phase_run_fails(tmp_path):
     write_wrdata(tmp_path / "lfsr.txt", {"time": time, "v(clk)": clk, "v(dither)": dither})
     done = run_post(tmp_path)
     assert done.returncode != 0
-    assert "phases.txt" in done.stderr
+    assert "no column dith;" in done.stderr
     assert "dither_phi2d_margin_ns" not in done.stdout
 
 
