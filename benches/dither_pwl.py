@@ -15,8 +15,8 @@ RTL = ("test_logic.sv", "dither_lfsr.sv", "notch_counter.sv")
 
 # The LFSR steps on the falling clk edge. Falling clk to dither at half vdd and full-swing ramps
 # (10-90% over 0.8) of the synthesised cells into the feedback DAC, from the lfsr bench at tt.
-DELAY_NS = {1: 0.6179, 0: 0.4966}
-RAMP_NS = {1: 0.4524 / 0.8, 0: 0.1940 / 0.8}
+DELAY_NS = {1: 0.6179, 0: 0.4978}
+RAMP_NS = {1: 0.4524 / 0.8, 0: 0.1939 / 0.8}
 
 
 def dither_edges(period_ns, first_edge_ns, release_ns, test_ns, stop_ns, work):

@@ -4,7 +4,7 @@ lfsr: the dither part of test_logic on transistors against the RTL dither sequen
 .param tfirst = 250n
 * test rises a quarter clock before an edge, as in the Icarus bench, so the synchroniser's
 * latency is not left to a race between test and clk
-.param ttest = {tfirst + 19.75 * tclk}
+.param ttest = {tfirst + 9.75 * tclk}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -33,9 +33,9 @@ cwire dither vss 20f
 * phases from clk as in the loop, 0.3 pF on each
 * At the reltol below the clock generator takes about five times the logic's time points, so
 * clk reaches it only for the two clocks of the dither's first rise and fall, on falling edges
-* 24 and 25. The switch closes and opens while clk is low, where the generator rests in phi2 as
+* 14 and 15. The switch closes and opens while clk is low, where the generator rests in phi2 as
 * it does between edges. With the switch closed a clock earlier the margin read the same within 1 ps.
-.param tphases = {tfirst + 23.75 * tclk}
+.param tphases = {tfirst + 13.75 * tclk}
 vphases phases_on 0 pwl(0 0 {tphases} 0 {tphases + 1n} 1 {tphases + 2 * tclk} 1 {tphases + 2 * tclk + 1n} 0)
 sphases clk clk_phases phases_on 0 phases_switch
 .model phases_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
@@ -65,7 +65,7 @@ cw_dith dith vss 20f
 * Keep reltol tight. At the default, ngspice steps coarsely through the clock edge and the kit's
 * flip-flops (no junction areas) can switch before clk crosses, so the next bit takes the new value.
 .option reltol=1e-4
-.tran 5n 7u
+.tran 5n 5.3u
 
 .control
 set wr_singlescale

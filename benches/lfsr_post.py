@@ -15,7 +15,8 @@ from sable_notch.waveform import WaveformError, print_figure, read  # noqa: E402
 
 CLOCK_HZ = 6e6
 FIRST_EDGE_S = 250e-9
-CLOCKS = 40
+CLOCKS = 30
+TEST_CYCLE = 10
 MOVE_V = 5e-3
 
 
@@ -25,7 +26,8 @@ def rtl_sequence(work):
     compiled, sequence = work / "test_logic_tb.vvp", work / "rtl_dither.txt"
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(root / "benches/test_logic_tb.sv"),
                     *(str(root / "rtl" / name) for name in RTL)], check=True)
-    subprocess.run(["vvp", "-n", str(compiled), f"+sequence={sequence}", f"+clocks={CLOCKS}", "+no_measurement"], check=True,
+    subprocess.run(["vvp", "-n", str(compiled), f"+sequence={sequence}", f"+clocks={CLOCKS}",
+                    f"+test_cycle={TEST_CYCLE}", "+no_measurement"], check=True,
                    stdout=subprocess.DEVNULL)
     bits = [int(word) for word in sequence.read_text().split()]
     if len(bits) != CLOCKS + 1:

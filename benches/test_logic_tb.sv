@@ -44,12 +44,14 @@ module test_logic_tb;
   endtask
 
   int clocks;
+  int test_cycle;
   bit measure;
   int sequence_file;
   string sequence_path;
 
   initial begin
     if (!$value$plusargs("clocks=%d", clocks)) clocks = 40;
+    if (!$value$plusargs("test_cycle=%d", test_cycle)) test_cycle = clocks / 2;
     measure = !$test$plusargs("no_measurement");
     sequence_file = 0;
     if ($value$plusargs("sequence=%s", sequence_path)) begin
@@ -74,7 +76,7 @@ module test_logic_tb;
       @(posedge clk);
       #(ClockPeriodNs * 0.75) check_outputs();
       if (sequence_file != 0) $fwrite(sequence_file, "%b\n", dither);
-      if (cycle == clocks / 2) test = 1'b1;
+      if (cycle == test_cycle) test = 1'b1;
     end
 
     // reset again in test mode

@@ -80,7 +80,7 @@ Each entry is a design failure met while the circuits were built, with its cause
 
 **The dither plate moved before I1's virtual-ground gate was off.** The LFSR stepped on the rising clk edge, which also ends phi2, the phase in which I1 takes the dither plate's charge. The LFSR now steps on the falling edge, so the plate net dith moves while the plate is parked at vcm, and phi2d connects it about 10 ns later at tt. The synchroniser and the held seed are unchanged, so the first step comes half a clock earlier after test rises. The lfsr bench now measures the time from dith leaving its level by 5 mV to phi2d rising, with clock_gen driven from clk, and holds it to 2 ns at every corner (dither_phi2d_margin).
 
-**clock_gen made the lfsr bench five times longer.** At the reltol of 1e-4 that the flip-flops need, the clock generator alone took about 400 time points a clock, against about 80 for the logic, and the bench ran 11 minutes at tt under load. A second, short run for the phases after the 40-clock sequence run, with a charge tolerance of 1e-13, cut that to about 2 minutes, but at ff_cold its LFSR never stepped to its first one, while the same run alone or after a shorter first run stepped correctly. At that tolerance the steps across the clock edge reached 200 ps, while the three set flip-flops of the seed, clocked through an inverter, sample only about 190 ps before their neighbours' outputs change at ff_cold, so the result was numerical. The bench is now one run at the default charge tolerance, and a switch passes clk to the clock generator only for the two clocks of the dither's first rise and fall, which added about 900 time points to the sequence's 3400.
+**clock_gen made the lfsr bench five times longer.** At the reltol of 1e-4 that the flip-flops need, the clock generator alone took about 400 time points a clock, against about 80 for the logic, and the bench ran 11 minutes at tt under load. A second, short run for the phases after the 40-clock sequence run, with a charge tolerance of 1e-13, cut that to about 2 minutes, but at ff_cold its LFSR never stepped to its first one, while the same run alone or after a shorter first run stepped correctly. At that tolerance the steps across the clock edge reached 200 ps, while the three set flip-flops of the seed, clocked through an inverter, sample only about 190 ps before their neighbours' outputs change at ff_cold, so the result was numerical. The bench is now one run at the default charge tolerance, and a switch passes clk to the clock generator only for the two clocks of the dither's first rise and fall, which added about 900 time points to the sequence's 3400. Test now rises after 10 clocks of held seed in place of 20, so the sequence covers 30 clocks with the same 20 in test mode, and the bench took 118 s at tt against 116 s for the earlier 40-clock bench under similar load (another run beside it and a load average of about 2.4).
 
 **The entry bench read the LFSR on the edge that steps it.** With the LFSR on the falling edge, a read at `@(negedge clk)` raced with the register's update. The bench now reads a step after the falling edge.
 
