@@ -30,6 +30,21 @@ def simulate(bench, work, plusargs=()):
     return run.stdout
 
 
+def model_y(params, work):
+    """The loop model's y in test mode from rest, a line a clock from the first rising edge after test."""
+    sys.path.insert(0, str(ROOT))
+    from sable_notch.model import LoopModel, ModelError, read_params
+
+    try:
+        run = LoopModel(work / "model").test_run(read_params(params))
+    except ModelError as error:
+        raise BenchError(f"the model's test-mode run failed: {error}") from None
+    path = work / "model_y.txt"
+    path.write_text("".join(f"{int(value > 0)}\n" for value in run.y))
+    print(f"model_code = {run.code}")
+    return path
+
+
 def figure(text, name):
     """The value of the one 'name = N' line in text."""
     values = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
@@ -41,10 +56,13 @@ def figure(text, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--yfile", type=Path, help="y, one 0 or 1 a clock from the first rising edge after test rises")
+    parser.add_argument("--model", type=Path, help="model parameters: the y file is the loop model's test-mode run")
     args = parser.parse_args(argv)
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     work.mkdir(parents=True, exist_ok=True)
 
+    if args.model:
+        args.yfile = model_y(args.model, work)
     plusargs = [f"+yfile={args.yfile.resolve()}"] if args.yfile else []
     directed = simulate("counter_tb", work, plusargs)
     for line in directed.splitlines():
