@@ -33,7 +33,9 @@ cy y 0 65f
 cyb yb 0 10f
 
 * The clock starts low, so the comparator first decides on its hold capacitors: low, as
-* after a low decision. It then samples x2 in phi1 and decides at the fall of phi1d.
+* after a low decision. It then samples x2 in phi1 and decides at the fall of phi1d. The
+* decision is read just before the next rising edge, because one read 7 ns after the fall
+* of clk found y halfway at ss_cold, with x2 within 20 uV of the threshold.
 .ic v(xdut.gp)=0.88 v(xdut.gn)=0.9
 
 .options method=gear
@@ -51,8 +53,8 @@ foreach trial 1 2 3 4 5 6 7 8 9 10 11
   let level = 0.9 + ($low + $high)/2
   set level = "$&level"
   alter @vx[pwl] = [ 0 $level 1 $level ]
-  tran 1n 105n
-  meas tran yfinal find v(y) at=104n
+  tran 1n 170n
+  meas tran yfinal find v(y) at=169n
   let middle = $level - 0.9
   let upper = v(vdd)[0]*0.9
   let lower = v(vdd)[0]*0.1

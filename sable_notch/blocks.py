@@ -31,9 +31,12 @@ LIMIT_INPUT_V = 1e-3
 THRESHOLD_STEP_V = 5e-5
 THRESHOLD_RANGE_V = 0.02
 
-# the last part of each integrating phase, over which the settling error is read, and the
-# least spread of x2 that tells the damping from I2's constant step
+# The last part of each integrating phase, over which the settling error is read, the least
+# step it is read on, and the least spread of x2 that tells the damping from I2's constant
+# step. The set start moves I1 by 30 to 80 mV in the first 10 ns, depending on the sample,
+# so the first clock's steps vary from sample to sample.
 SETTLING_WINDOW_S = 5e-9
+SETTLING_STEP_V = 0.02
 SPREAD_V = 0.1
 
 # The integrating phase's output noise, doubled for the sampling phase, whose switches put
@@ -219,8 +222,8 @@ def loop_terms(path, terms, ports, threshold=VCM, vcm=VCM):
     for column, end, begin in (("x1", ends_phi2[0], ends_phi1[0]), ("x2", ends_phi1[1], ends_phi2[0])):
         final, earlier = waveform.sample(column, [end, end - SETTLING_WINDOW_S])
         step = final - waveform.sample(column, [begin])[0]
-        if abs(step) < SPREAD_V / 2:
-            raise BlockError(f"{path}: {column} took a step of under {500 * SPREAD_V:g} mV in its integrating phase")
+        if abs(step) < SETTLING_STEP_V:
+            raise BlockError(f"{path}: {column} took a step of under {1e3 * SETTLING_STEP_V:g} mV in its integrating phase")
         settle.append(float(abs(final - earlier) / abs(step)))
     return dict(c1t=float(np.mean(constant1)), c2t=float(constant2), dmp=float(damping), s1=settle[0], s2=settle[1])
 
