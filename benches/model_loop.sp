@@ -12,10 +12,11 @@ rin sig vin 1k
 xloop vdd 0 vin vcm vrefp vrefn ibias clk test 0 y modulator_loop
 cy y 0 55f
 
-* I1 starts 0.15 V below vcm and I2 0.35 V above, so that both take steps of 0.08 to 0.15 V
-* in the clocks that follow the first end of phi1, and x2 takes two values far apart there.
-* The comparator's first decision, on its hold capacitors, is high.
-.ic v(xloop.v1)=0.75 v(xloop.vg1)=0.9 v(xloop.v2)=1.25 v(xloop.vg2)=0.9
+* I1 starts 0.31 V below vcm and I2 0.335 V above, so that x2 takes about +0.12 and -0.10 V
+* at the first two ends of phi1, either side of vcm as in the relay, and the damping and
+* I2's constant step are read where the relay swings. The comparator's first decision, on
+* its hold capacitors, is high.
+.ic v(xloop.v1)=0.59 v(xloop.vg1)=0.9 v(xloop.v2)=1.235 v(xloop.vg2)=0.9
 .ic v(xloop.xcomp.gp)=1.2 v(xloop.xcomp.gn)=0.9
 
 * the loop benches' integration method, so that the constants are those the loop runs see

@@ -195,37 +195,40 @@ def loop_terms(path, terms, ports, threshold=VCM, vcm=VCM):
     """Constant steps, damping and settling from the loop in test mode, dither held low.
 
     The run starts from set states in phi2, and the op-amps settle from that start through the
-    first phi1, so the two clocks from the first end of phi1 are taken. Given the coefficients
-    from the charge transfers, I1's residuals give its constant step, and I2's two residuals
-    its constant step and the damping. The damping is measured here and not from charge
-    transfers, because its switches' charge grows with x2: the plate's small-signal
-    capacitance reads about 5% more damping than the loop shows.
+    first phi1, so only the phases after the first end of phi1 are taken. As in the test-mode
+    bench, x1 is V1 at the end of phi2, where the k2 plate samples it, and x2 is V2 at the end
+    of phi1; I1 drifts by up to a few mV while it holds in phi1, which belongs to its own
+    constant step and must not reach I2's. Given the coefficients from the charge transfers,
+    I1's residual over its clock is its constant step, and I2's two residuals give its constant
+    step and the damping. The damping is measured here and not from charge transfers, because
+    its switches' charge grows with x2: the plate's small-signal capacitance reads about 5%
+    more damping than the loop shows.
     """
     waveform = read(path)
     period, _ = clock(ports)
     ends_phi1, ends_phi2 = phase_ends(ports, 2)
-    x1 = waveform.sample("x1", ends_phi1) - vcm
+    x1 = waveform.sample("x1", ends_phi2) - vcm
     x2 = waveform.sample("x2", ends_phi1) - vcm
     # each decision, in its valid window
     y = to_bits(waveform.sample("y", ends_phi1[:-1] + period / 4), threshold)
 
     p1, k1, k2, p2, t, g = (terms[name] for name in ("p1", "k1", "k2", "p2", "t", "g"))
-    constant1 = x1[1:] - (p1 * x1[:-1] - k1 * x2[:-1] - g)
-    residual2 = x2[1:] - (p2 * x2[:-1] + k2 * x1[1:] + t * y)
+    constant1 = x1[1] - (p1 * x1[0] - k1 * x2[1] - g)
+    residual2 = x2[1:] - (p2 * x2[:-1] + k2 * x1 + t * y)
     if abs(x2[0] - x2[1]) < SPREAD_V:
         raise BlockError(f"{path}: x2 took {1e3 * x2[0]:.4g} and {1e3 * x2[1]:.4g} mV, too close to tell the damping "
                          "from the constant step")
     damping, constant2 = np.linalg.solve(np.column_stack([-x2[:-1], np.ones(2)]), residual2)
 
-    # share of the first clock's step still moving over the phase's last 5 ns
+    # share of the first whole phases' steps still moving over their last 5 ns
     settle = []
-    for column, end, begin in (("x1", ends_phi2[0], ends_phi1[0]), ("x2", ends_phi1[1], ends_phi2[0])):
+    for column, end, begin in (("x1", ends_phi2[1], ends_phi1[1]), ("x2", ends_phi1[1], ends_phi2[0])):
         final, earlier = waveform.sample(column, [end, end - SETTLING_WINDOW_S])
         step = final - waveform.sample(column, [begin])[0]
         if abs(step) < SETTLING_STEP_V:
             raise BlockError(f"{path}: {column} took a step of under {1e3 * SETTLING_STEP_V:g} mV in its integrating phase")
         settle.append(float(abs(final - earlier) / abs(step)))
-    return dict(c1t=float(np.mean(constant1)), c2t=float(constant2), dmp=float(damping), s1=settle[0], s2=settle[1])
+    return dict(c1t=float(constant1), c2t=float(constant2), dmp=float(damping), s1=settle[0], s2=settle[1])
 
 
 def parameters(folder, ports, seed):

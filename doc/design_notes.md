@@ -209,3 +209,11 @@ The dither now moves the relay less against its amplitude, so the lock sweep of 
 **The first plots came out at 73 to 95 kB.** Antialiased lines over 3300 spectrum bins, or 300 clocks of two states, put many shades into a 640 px PNG. Each figure is now reduced to 256 colours before it is written, which takes them to 11 to 39 kB with no change that can be seen at that width.
 
 **`make datasheet-plots` could not find matplotlib under `$(PYTHON_EXE)`.** That interpreter is the tools' own virtual environment, which does not see the packages that pip installs for `python3`. The target runs `$(PYTHON)`, which sees both matplotlib and klayout.db on this machine.
+
+## Model against the test-mode circuit
+
+**The model's free run left the circuit's states by 46 mV at tt.** The first block runs took the damping and I2's constant step from the first two I2 updates of a short loop run, the first of them straight after the run's set start. That start is not settled (I1 moves by 3 to 80 mV in the first 10 ns, depending on the sample), so the damping read 0.036 against the 0.0526 that a least-squares fit of the test-mode run's own states gives, and the relay grew far larger in the model. The loop run now goes on for two whole clocks after the first end of phi1 and the block runs use only those.
+
+**The damping from the plate's small-signal capacitance read 5% high.** An ac run with test high reads 65 fF on the damping plate at tt, a damping of 0.0555 against the 0.0526 of the circuit's own states. The plate's switches put a charge on it that grows with x2, which a small-signal run cannot see, so the damping stays a transient measurement.
+
+**I2's constant step read 2.4 mV at ss_hot against 0.15 mV in the relay.** I1 drifts by 1 to 3.5 mV while it holds in phi1, and the block runs first took x1 at the end of phi1, so k2 times that drift landed in I2's constant step. x1 is now V1 at the end of phi2, where the k2 plate samples it, as in the test-mode bench. The loop run also starts so that x2 falls either side of vcm (about +0.12 and -0.10 V) as it does in the relay. With both changes the free run's error on the clean-clone run's test-mode records reads 1.81, 2.16, 2.47 and 4.14 mV at tt, ss_cold, ss_hot and ff_cold (previously 1.86, 1.80, 3.75 and 6.31 mV). At ff_cold the damping still reads 0.0553 against the relay's 0.0536, and that 3% alone is worth about 2 mV of the error, so testmode_state stays in signoff/pending.
