@@ -4,9 +4,14 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. A second reading of the plan and the specification
 added cases S1 to S4. After the first landing the changed plan was reviewed again
-(cases C1 to C5), and once more after the run budget was measured (D1 to D5). This
-table keeps the C and D cases; C4 and D4 wait for the model. Each finding below was worked as a failing case, and the plan
-or the circuit was changed where it held. No limit was eased.
+(cases C1 to C5), and once more after the run budget was measured (D1 to D5). After
+the core was drawn, the landed design and the plan for the model, the counter and the
+datasheet were read again (E1 to E5 for the plan, L1 to L8 for the landed design), and the
+amended plan once more (F1 to F4). This table keeps the cases that the model, the counter
+and the changes to the test mode cover; L1 to L4, L6 and F4 belong to later work on the
+core's switches and layout, the holding loops and the DAC bench, and are not in it yet.
+Each finding below was worked as a failing case, and the plan or the circuit was changed
+where it held. No limit was eased.
 
 The state column says what stands today: *run* means a bench or test exercises the
 fix and prints its figure, *pending* means the part that covers it is not built and
@@ -34,15 +39,18 @@ the case stands in ``signoff/pending``.
        runs at forced offsets
      - testmode run at every corner; ``make testmode-mismatch`` on the
        extracted core (doc/records/testmode-mismatch.md, y toggles in all 30
-       samples); the model's runs at forced offsets pending
+       samples); the model's test from rest starts the relay at +-20 mV of
+       offset and sticks at 30 mV without the dither (tests/test_model.py)
    * - R2
      - With 12 mV of offset a notch at +0.8% locks on 1/13 of the clock and
        reads 0.51% off.
      - serious
      - The same dither, and a mapping fitted over the model's notch and offset
        spreads.
-     - ``test_code`` row of the model
-     - pending
+     - ``test_code`` row of the model at 30 samples and every corner; the
+       mapping's sweep over +-1.5% of notch and +-15 mV of offset
+       (doc/records/testcode-mapping.md)
+     - run; worst 0.21% over 124 model runs, 0.20% over the sweep
    * - R3
      - With the first test DAC size and the dither, I2 peaks at 68 to 72% of its
        swing at tt and ff_cold.
@@ -114,14 +122,16 @@ the case stands in ``signoff/pending``.
      - The SNDR budget left out the tone phase and the sampled op-amp noise.
      - minor
      - Budget restated, op-amp noise joins the .noise estimate.
-     - ``sndr`` rows of the model
-     - pending
+     - ``sndr`` and ``sndr_mismatch`` rows of the model, with the op-amp and
+       switch noise of each integrator from .noise as seeded noise
+     - run; 59.3 to 62.9 dB over every corner and sample
    * - R10
      - Swapping the 7 and 14 counts keeps k1 k2 and no row sees it.
      - minor
      - The k1 fault draws 8 units instead of 7 and is aimed at the sndr row.
-     - the fault entry, with the model
-     - pending
+     - the ``k1_eight_units`` fault, aimed at the sndr row
+     - run; the fault moves the model's SNDR to about 46 dB and fails the
+       row at every corner
    * - S1
      - A parasitic-insensitive damping branch is delay-free and subtracts
        d x2[n+1], which puts the relay 2.3% low (about 607 counts), beside the
@@ -129,9 +139,10 @@ the case stands in ``signoff/pending``.
      - serious
      - The damping capacitor is toggled: its plate takes V2 in phi2 and is dumped
        on I2's virtual ground in phi1, so it subtracts d x2[n].
-     - ``testmode`` prints osc_khz at every corner; the row holding it within 1%
-       of the model's comes with the model
-     - run; comparison pending
+     - ``testmode_state`` row: the model runs free on the circuit's own y and
+       dither and is held to V1 and V2 at the phase ends; a damping term a
+       clock late reads over 2.5 mV in the model's own test
+     - run; pending at ff_cold (testmode_state, 4.1 mV against 3 mV)
    * - S2
      - A mapping with alpha = 0 passes the test_code row for any code, because
        the whole notch budget is under 0.5%.
@@ -139,8 +150,10 @@ the case stands in ``signoff/pending``.
      - The mapping is fitted over a deliberate notch sweep of at least
        +-1%, and the model bench adds runs with k1 k2 shifted by +-2% to
        testcode_error_pct.
-     - ``test_code`` row of the model
-     - pending
+     - ``test_code`` row; testcode_error_pct takes the worst of the nominal
+       run and runs with k1 k2 2% up and down, each against its own notch, and
+       a test holds a mapping with alpha = 0 over 0.9% off
+     - run
    * - S3
      - A standard-threshold switch at vcm is in subthreshold at ss_cold (22 kohm
        for a 2/4 um pair).
@@ -157,9 +170,10 @@ the case stands in ``signoff/pending``.
      - Op-amp sigma tightened to 0.8 mV and comparator sigma to 2.5 mV, leaving
        about 3 mV for switch charge.
      - own offset rows of the op-amp (sigma 0.72 mV) and the comparator (sigma
-       1.86 mV), 30 samples at tt; ``make testmode-mismatch`` for the sum with
-       switch charge
-     - blocks run; the mismatch target is not run yet
+       1.87 mV), 30 samples at tt; ``effective_offset`` row over 30 samples at
+       every corner; ``make testmode-mismatch`` (30 samples at ss_cold on the
+       extracted core, y toggles in every sample)
+     - run; the effective offset reads -14.9 to 12.8 mV
    * - C1
      - The layout plan counted 21 whole units in I1's integrating capacitor
        besides the trim cell, a notch 2.2% low and an LVS mismatch; odd counts
@@ -181,8 +195,8 @@ the case stands in ``signoff/pending``.
      - own offset rows (0.72 and 1.86 mV); ``make testmode-mismatch``
        (doc/records/testmode-mismatch.md); the loop fit prints each
        integrator's drift and its equivalent offset at x2
-     - blocks and mismatch run; the own effective-offset row comes with the
-       model (D4)
+     - run; the ``effective_offset`` row reads -14.9 to 12.8 mV over 124 model
+       runs, so the 3 mV of switch charge is not yet reached
    * - C3
      - The test pin is asynchronous. Holding the LFSR directly on its level lets
        a test edge inside the setup window load some bits and shift others, which
@@ -200,9 +214,9 @@ the case stands in ``signoff/pending``.
      - serious
      - The k1 patch edits the schematic and the layout script's count table
        together, so LVS matches and the extracted k1 of 8 reaches the sndr row.
-     - the k1 fault entry, aimed at the sndr row; the count table already
-       places k1 = 8 with its centroid on the centre
-     - pending (fault_k1_eight_units, with the model)
+     - the ``k1_eight_units`` fault, which patches the schematic and the
+       layout's count table together (one dummy becomes a k1 unit)
+     - run; LVS matches and the sndr row fails
    * - C5
      - The run budget left out the lfsr bench, the fault reruns, the nominal
        notch runs and the tone bench's model runs.
@@ -246,11 +260,99 @@ the case stands in ``signoff/pending``.
      - serious
      - A model sample adds a few clocks of the core with its op-amps and real
        phases.
-     - test_code row; the effective-offset row
-     - pending (model)
+     - ``effective_offset`` and ``test_code`` rows; the model's block runs
+       take two clocks of the loop in test mode
+     - run
    * - D5
      - The budget did not close with the change's own runs.
      - serious
      - Budget of 260 core-minutes with a row for the check runs.
      - ``.ci/run`` prints the summed core-minutes
      - run; see R7
+   * - E1
+     - With the model at 40 s a sample, CI comes to 300 to 370 core-minutes,
+       150 to 185 minutes on 2 cores against the 120-minute landing limit.
+     - blocking
+     - 210 core-minutes alone; the model's block runs in one ngspice process,
+       the comparator threshold by bisection, the coefficient runs without
+       gmin stepping at ss_hot.
+     - ``.ci/run`` prints the summed core-minutes; ``make run-times`` times a
+       model sample at tt and ss_hot
+     - pending (run_budget): a model sample takes about 25 s at tt
+   * - E2
+     - Edge counts over a few hundred clocks cannot hold the model's relay to
+       the transistors' within the mapping's needs.
+     - serious
+     - The model runs free on the circuit's y and dither and is held to its
+       phase-end states.
+     - ``testmode_state`` row at every corner
+     - run; pending at ff_cold
+   * - E3
+     - The effective offset counted I1's op-amp offset twice.
+     - serious
+     - Effective offset e - c1/k1, with the op-amp offsets only in the measured
+       constant.
+     - ``effective_offset`` row; a known-answer test in which only a 1 mV I1
+       op-amp offset reads 3.3 mV at x2
+     - run
+   * - E4
+     - Co-simulating the grown logic would triple the loop runs' time points,
+       and a counter in the lfsr bench's netlist would make it four times longer.
+     - serious
+     - The counter is a module of its own, the loop benches replay the dither,
+       and the lfsr bench keeps the synchroniser and the LFSR alone.
+     - lfsr bench time in ``.ci/run``'s report
+     - run
+   * - E5
+     - A counter bench that only runs the model's y rarely sees a falling-edge
+       or one-clock-short counter.
+     - serious
+     - Directed y stimuli with stated codes, then one run on the model's y.
+     - ``counter_bench`` row; the falling-edge fault; a test that applies the
+       one-clock-short patch to a copy
+     - run; both faults fail the bench
+   * - L5
+     - The LFSR stepped on the rising edge, which also ends phi2, so the dither
+       plate started to move before I1's virtual-ground gate was off.
+     - serious
+     - The LFSR steps on the falling edge.
+     - ``dither_phi2d_margin`` row at every corner
+     - run; 6.9 ns at ff_cold, 9.6 to 13.3 ns elsewhere
+   * - L7
+     - The method-check difference, the test-mode post's edge test and the
+       lfsr post's worst-of-two pick had no test that could fail, and the post
+       took a record cut short.
+     - serious
+     - Known-answer tests in both orders; the post refuses a record that ends
+       inside its window.
+     - the package's tests
+     - run
+   * - L8
+     - The test-mode swing was the raw waveform's peak, which carries each
+       clock's switch kicks.
+     - minor
+     - V1 at the end of phi2 and V2 at the end of phi1.
+     - ``testmode_swing`` row
+     - run
+   * - F1
+     - At ss_hot every operating point of the coefficient runs fell back to
+       gmin stepping, 17 s a run against 4 s.
+     - blocking for 2 cores
+     - A nodeset starts the idle clock generator's RC nodes where they settle.
+     - ``make run-times`` at tt and ss_hot
+     - run; a notch run takes 4.2 s at ss_hot
+   * - F2
+     - A one-step state check cannot hold the model to 0.2%, and with y imposed
+       it never sees the comparator.
+     - serious
+     - The free-running check, and the model's threshold held to the
+       comparator's held inputs.
+     - ``testmode_state`` and ``testmode_threshold`` rows
+     - run; testmode_state pending at ff_cold
+   * - F3
+     - On the phase-end states I1's half-cycle peaks at ff_cold ran 28.0 to
+       32.4%, so the swing row rested on one peak.
+     - serious
+     - Test DAC grown to 0.47 unit, and the mapping swept with it.
+     - ``testmode_swing`` row
+     - run; 37.1 to 39.9% (I1) and 52.2 to 57.3% (I2)
