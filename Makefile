@@ -65,10 +65,11 @@ entry-test:
 	vvp -n build/icarus/test_entry_tb.vvp | tee build/icarus/test_entry.log
 	grep -qx "failures = 0" build/icarus/test_entry.log
 
-# the counter's directed cases and the reset check
+# the counter's directed cases, its case on the model's y, and the reset check
 counter-test:
 	mkdir -p build/icarus/counter
-	SIGNOFF_DIR=build/icarus/counter $(PYTHON) benches/counter_bench.py | tee build/icarus/counter.log
+	SIGNOFF_DIR=build/icarus/counter $(PYTHON) benches/counter_bench.py --model tests/cases/model_typical.params \
+		| tee build/icarus/counter.log
 	grep -qx "failures = 0" build/icarus/counter.log
 	grep -qx "unknown_outputs = 0" build/icarus/counter.log
 

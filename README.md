@@ -2,7 +2,9 @@
 
 sable-notch is a second-order switched-capacitor bandpass sigma-delta modulator for a 455 kHz IF of 20 kHz bandwidth on SKY130, clocked at 6 MHz (an oversampling ratio of 150). A lossless-discrete-integrator resonator of two parasitic-insensitive integrators puts the noise-transfer zeros at 455 kHz, a StrongARM comparator quantizes x2 to one bit, and a one-bit capacitive DAC feeds the decision back into both integrators. A test pin turns the loop into a damped relay oscillator at the resonator's centre frequency, so that a tester can read the notch as a count.
 
-Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_m3_1. The test logic is SystemVerilog, synthesised to sky130_fd_sc_hd cells. The lfsr bench holds that gate-level netlist, on the kit's transistor cells, to the RTL at every corner. The loop benches take the logic's dither from the RTL, run in Icarus with the bench's own clk, rst_n and test ahead of the analog run, because the logic has no input from the loop and a gate-level or co-simulated copy made every loop run about three times slower (doc/design_notes.md, Run cost).
+Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_m3_1. The test logic is SystemVerilog: a two-flip-flop synchroniser on test, a 15-bit dither LFSR that steps on the falling clock edge, and the notch counter, which counts rising edges of y over 8192 clocks after 1024 and latches test_code. The synchroniser and the LFSR are synthesised to sky130_fd_sc_hd cells, and the lfsr bench holds that gate-level netlist, on the kit's transistor cells, to the RTL at every corner. The whole logic goes through the kit's stock OpenROAD flow. The loop benches take the dither from the RTL, run in Icarus with the bench's own clk, rst_n and test ahead of the analog run, because the logic has no input from the loop and a gate-level or co-simulated copy made every loop run about three times slower (doc/design_notes.md, Run cost).
+
+A real-number SystemVerilog model of the loop (model/) carries the records that the transistors can't: the SNDR over 65536 samples and the test code over 9200 clocks. Its parameters come from short block runs at the same corner and mismatch sample, in one ngspice process: the resonator's charge transfers and the op-amps' gains (as the notch bench takes them), the op-amps' output limits, the comparator's threshold by bisection, two clocks of the loop in test mode for the constant steps and the damping, and .noise for each integrator. The tone and test-mode benches run the model beside the whole circuit and hold it to the transistors. doc/datasheet.md gives the IP to an integrator.
 
 ```
              vrefp vrefn vcm            test
@@ -15,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_
  vin -->+--------------------------------------------+                  |
  1 kohm |  resonator_core (every SC capacitor/switch) |                  |
         |   I1: b 9, a1 7, k1 7, dither 0.15 / Ci 20.92|                  |
-        |   I2: k2 14, a2 6, test 0.40, damp 0.88 / 21 |                  |
+        |   I2: k2 14, a2 6, test 0.47, damp 0.88 / 21 |                  |
         +---+---------------------------+------------+                  |
          vg1|  v1                    vg2|  v2                           |
         +---v---+                   +---v---+       +------------+      |
@@ -25,7 +27,8 @@ Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_
         +---+---------------------------+---+       +-----+------+  |   |
  ibias->|           bias_tree               |  clk->| clock_gen  |  |   |
         +-----------------------------------+       +------------+  |   |
-                                                  clk, rst_n, test -+-> test_logic (LFSR)
+                                        clk, rst_n, test, y -+-> test_logic (LFSR, counter)
+                                                              -> test_code, code_valid
 ```
 
 | Port | Direction | Level | Note |
@@ -39,6 +42,7 @@ Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_
 | test | input | logic, asynchronous | grounds vin, parks the main DACs, drives the reversed test DAC and closes the damping at once; the dither starts from the LFSR seed two clocks later, through a two-flip-flop synchroniser, and the LFSR is held at its seed while test is low |
 | rst_n | input | logic | loads the LFSR seed |
 | y | output | logic | bitstream, valid from the comparator decision to the next one |
+| test_code[12:0], code_valid | output | logic | the notch count, valid from the end of the count window until test falls |
 
 ## Results
 
@@ -105,7 +109,11 @@ The resonator core is the one block drawn. layout/resonator_core.py places its 8
 
 ![Unit assignment of the array](doc/resonator_core_array.png)
 
-`signoff run signoff/resonator_core.toml` checks the GDS with the kit's KLayout deck and Magic, matches it in netgen against spice/resonator_core.spice, extracts its capacitance with Magic and runs the notch bench on the extraction at every corner, with the op-amps, bias tree and clock generator around it taken from their schematics. A planted fault (tests/faults/layout_unit.patch) moves one k1 unit onto the a1 plate and must fail LVS. In signoff/modulator.toml the core has its layout key, so every bench that holds the core, the loop benches included, simulates its extraction; the other blocks are simulated from their schematics. The extraction's nominal notch sits 0.022 to 0.029% below the schematic's (doc/records/notch-extraction.md).
+`signoff run signoff/resonator_core.toml` checks the GDS with the kit's KLayout deck and Magic, matches it in netgen against spice/resonator_core.spice, extracts its capacitance with Magic and runs the notch bench on the extraction at every corner, with the op-amps, bias tree and clock generator around it taken from their schematics. A planted fault (tests/faults/layout_unit.patch) moves one k1 unit onto the a1 plate and must fail LVS. In signoff/modulator.toml the core has its layout key, so every bench that holds the core, the loop benches and the model's block runs included, simulates its extraction; the other blocks are simulated from their schematics. The extraction's nominal notch sits 0.020 to 0.024% below the schematic's (doc/records/notch-extraction.md, made before the test DAC grew from 0.40 to 0.47 unit and not made again since).
+
+## Faults
+
+Four planted faults are patches that signoff applies to a copy. A halved Miller capacitor must fail the stability row, one k1 unit of the array wired to the a1 plate must fail LVS, k1 drawn as 8 units in the schematic and the layout's count table together (tests/faults/k1_eight_units.patch) must fail the model's sndr row, and a counter on falling edges of y must fail the counter bench. A pytest test applies a fifth patch, a count window one clock short, and the counter bench must fail on it too.
 
 ## Getting started
 
@@ -120,7 +128,10 @@ Longer runs are make targets whose results are recorded in doc/records, each fil
 
 | Target | Runs |
 |---|---|
-| `make run-times` | one tone, one test-mode, one notch and one lfsr run at tt, one after the other, with wall and CPU time |
+| `make run-times` | one tone, test-mode, notch, loop-fit, lfsr and model run at tt and a model run at ss_hot, one after the other, with wall and CPU time and the sum of counts times CPU times |
+| `make testcode-mapping` | the nominal model bench at tt, then the model's test code over 25 notch shifts and 7 offsets, fitting the mapping (sable_notch/testcode_mapping.txt) |
+| `make datasheet-plots` | the datasheet's plots from the last `signoff run`'s folders and the mapping's sweep (needs matplotlib, `pip install '.[plot]'`) |
+| `make counter-test`, `make flow` | the counter bench and the OpenROAD flow of the test logic, as signoff runs them |
 | `make method-check` | tone and test mode at tt and ss_cold against the same decks at Gear, 0.5 ns and reltol=1e-4 (a reference run is kept until its deck, netlists, dither, layout or configuration change) |
 | `make testmode-mismatch` | test mode from rest over 30 mismatch samples at ss_cold |
 | `make testmode-long` | test mode over 1000 clocks at tt and ss_cold, with the peak of each integrator in every 30-clock block |
@@ -132,7 +143,7 @@ Longer runs are make targets whose results are recorded in doc/records, each fil
 
 ## Tools
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, netgen, KLayout (with its Python module klayout.db), GNU make, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine (`signoff help`). signoff runs every bench at the corners of the specification, with fixed-seed mismatch where a row asks for samples, and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and nothing is signed off then.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout (with its Python module klayout.db), GNU make, Python 3 with numpy, pytest and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine (`signoff help`). signoff runs every bench at the corners of the specification, with fixed-seed mismatch where a row asks for samples, and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and nothing is signed off then.
 
 ## Layout of the repository
 
@@ -140,10 +151,11 @@ The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, netge
 |---|---|
 | spice/ | one block a file, and the top level sable_notch.spice |
 | benches/ | ngspice decks and the scripts of command benches |
-| sable_notch/ | Python measurement code (tone, test mode, notch coefficients, loop fit) |
-| rtl/ | the test logic (synchroniser and dither LFSR) |
-| flow/ | synthesis of the test logic and its SPICE netlister |
+| sable_notch/ | Python measurement code (tone, test mode, notch coefficients, loop fit), the model's block parameters and runner, and the command benches |
+| model/ | the real-number SystemVerilog model of the loop and its top |
+| rtl/ | the test logic: test_logic, dither_lfsr (synchroniser and LFSR) and notch_counter |
+| flow/ | synthesis of the dither logic and its SPICE netlister, and the OpenROAD flow of the test logic |
 | layout/ | resonator_core.py, the klayout.db script that draws the core |
 | signoff/ | modulator.toml and resonator_core.toml, the locked modulator.limits.toml and resonator_core.limits.toml, pending |
 | tests/ | pytest tests, cases/, fixtures/, faults/ |
-| doc/ | design_review.rst, design_notes.md, records/, the core's array picture |
+| doc/ | datasheet.md and its plots, design_review.rst, design_notes.md, records/, the core's array picture |

@@ -181,7 +181,7 @@ Rejected points come from the truncation-error test, not from Newton failures, s
 
 **A loop transient for the constant steps costs most of a model sample.** Two whole clocks of the loop took about 9 s alone at tt, at 20 ms a time point against the tone run's 11 ms, because the run starts from set states and the op-amps slew at once. The run now starts in phi2 with every plate settled, so its first phi1 is already a whole I2 update, and it stops after a clock and a half (261 ns). That gives I1's constant step from one clock and I2's constant step and damping from two. A model sample still takes about 22 s alone at tt, block runs included, against its 20 s bound (run_budget in signoff/pending).
 
-**The comparator's threshold needs its own small circuit.** A bisection of two-clock decisions on the coefficient circuit, with the op-amps and the core beside the comparator, took 4.5 minutes for 24 trials. On the comparator with its clock generator alone, ten single decisions take about 3 s. The comparator there does not get the mismatch draw that it has in the loop, because ngspice draws in instance order. A run that bisected after a high and after a low decision read the same threshold within its 0.02 mV step at tt, so the model's hysteresis is zero.
+**The comparator's threshold needs its own small circuit.** A bisection of two-clock decisions on the coefficient circuit, with the op-amps and the core beside the comparator, took 4.5 minutes for 24 trials. On the comparator with its clock generator alone, ten single decisions take about 3 s. The comparator there does not get the mismatch draw that it has in the loop, because ngspice draws in instance order. A run that bisected after a high and after a low decision read the same threshold within its 0.02 mV step at tt, so the model's hysteresis is zero, and the comparator's offset bench now uses the same deck, at about 5 s a sample against 25 to 33 s for the ramps. In the first clean-clone run one sample at ss_cold found y halfway when it was read 7 ns after the fall of clk, with x2 within 20 µV of the threshold, so each decision is now read just before the next rising edge.
 
 ## Test-mode measurement
 

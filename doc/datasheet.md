@@ -1,0 +1,65 @@
+# sable-notch datasheet
+
+sable-notch digitizes a 455 kHz IF of 20 kHz bandwidth into a one-bit stream at 6 MHz. It is a second-order switched-capacitor bandpass sigma-delta modulator on SKY130 with one analog supply. A production test mode turns the loop into a relay oscillator at the resonator's centre frequency and reports that frequency as a 13-bit code, so a tester can read every die's notch without a spectrum analyser.
+
+## How it works
+
+Two parasitic-insensitive integrators form a lossless-discrete-integrator resonator whose poles sit at 455 kHz (k1 k2 = 0.2228 at 6 MHz). A StrongARM comparator quantizes the second integrator once a clock, and a one-bit capacitive DAC feeds the decision back into both integrators, so the quantization noise is notched at 455 kHz and the signal passes with unit gain. The resonator ratio is predistorted against the op-amps' finite gain by a fractional unit in I1's integrating capacitor, and every ratio capacitor is drawn as whole MIM units in one common-centroid array.
+
+In test mode the input is grounded inside the IP, the main DAC plates are parked at vcm, a small test DAC drives I2 with the reversed sign, and a damping capacitor sets the resonator's Q near 10. The loop then oscillates at the notch with about 40% (I1) and 55% (I2) of the design swing. A 15-bit LFSR dither of 0.15 unit on I1 starts the oscillation from rest and keeps the relay off the clock's rational locks. After 1024 clocks of settling the counter counts rising edges of y over 8192 clocks and latches the count.
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | analog supply, also for the test logic |
+| vin | input | vcm ± 0.4 V full scale | IF input, sampled on 9 units (about 0.5 pF) |
+| vcm | reference | 0.9 V | common mode, decoupled inside the IP |
+| vrefp, vrefn | reference | 1.3 V, 0.5 V | DAC references, decoupled inside the IP |
+| ibias | input | 10 µA into the IP | bias reference current |
+| clk | input | 6 MHz, 50% duty | sampling clock |
+| test | input | logic, asynchronous | test mode while high |
+| rst_n | input | logic | resets the test logic and loads the LFSR seed |
+| y | output | logic | bitstream, valid from the decision after each falling clk edge to the next |
+| test_code[12:0] | output | logic | rising edges of y counted in the test window |
+| code_valid | output | logic | high from the end of the window until test falls |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | °C |
+| Clock | | 6 | | MHz |
+| Input, -6 dBFS | | 0.2 | | V amplitude |
+| Bias current | | 10 | | µA |
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Reading the notch in test mode
+
+Raise test with clk running and rst_n high. The test pin passes a two-flip-flop synchroniser, and the count starts 1024 clocks after the synchronised edge. code_valid rises about 9220 clocks later (1.54 ms at 6 MHz) and stays high with test_code until test falls. Lowering and raising test starts a new measurement, with the same dither sequence from the LFSR's seed.
+
+The notch follows from the code by one fixed linear mapping, with no calibration:
+
+notch = α · code + β, with α = MAPPING_ALPHA Hz a count and β = MAPPING_BETA Hz.
+
+The mapping was fitted once on the model with the block parameters of the typical corner, over 25 notch shifts from -1.5% to +1.5% and 7 effective comparator offsets from -15 to +15 mV (doc/records/testcode-mapping.md). α is below the 732.4 Hz a count of 6 MHz / 8192 because the sampled relay follows the notch with a slope of about 0.94. Over that sweep the mapped code is within MAPPING_GRID_ERROR% of the notch, and over every corner and mismatch sample of the sign-off run, each with runs at k1 k2 shifted by ±2%, within TESTCODE_WORST% against the specification's 0.5%. A typical die reads 620.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise figures are an estimate. A .noise run of each integrator in its integrating phase, with its op-amp closed on its own capacitors and every switch on, gives the output noise of the op-amp and the switches (48 and 56 µV rms at typical). The model doubles that power for the sampling phase and applies it as seeded noise once a clock, which is NOISE_SIGMA at typical. In-band, this noise sits far below the quantization noise, and the model's SNDR moves by less than its tone-phase spread with it.
+
+## Known limits
+
+- The op-amp's steepest output slope is 21 to 23 V/µs at the slow corners and tt, against the design's own 30 V/µs target. Settling still meets 70 ns with margin.
+- The model, running free against the transistors' test-mode states, reads up to 4.1 mV rms at ff_cold against a 3 mV target, because its damping term from the block runs is 3% high there. The tone amplitude of the model agrees with the transistors within 0.03 dB at every corner.
+- The effective offset at the comparator in test mode reaches -14.9 mV in one sample at ss_hot, close to the 15 mV that the relay's start and the mapping were designed for, because the constant switch charge of the core is about twice its 3 mV budget.
+- The notch is untrimmed. Capacitor mismatch spreads it by 0.03% (one sigma), and the extraction's couplings move it by about 0.02%.
+- The IP has been simulated only, on schematics with the resonator core drawn and extracted. The op-amps, comparator, DAC, clock generator and bias tree are not drawn yet.
+
+## Plots
+
+PLOTS_PLACEHOLDER
