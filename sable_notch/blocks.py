@@ -1,17 +1,14 @@
 """Parameters of the loop model from short block runs at one corner and mismatch sample."""
 
-import argparse
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import coefficients
-from .loopfit import ROOT, compose, environment, run_ngspice
+from .loopfit import ROOT, compose, run_ngspice
 from .notch import NotchError
-from .waveform import WaveformError, print_figure, read, run_command, to_bits
+from .waveform import read, to_bits
 from .ports import clock
 
 DECKS = ("model_blocks", "model_noise", "comparator_offset", "model_loop")
@@ -95,8 +92,9 @@ def levels(vin=0.0, dac=0.0, dact=0.0, dith=0.0):
 def named_terms(matrix, first, middle, last):
     """The model's named coefficients from the update, in volts about vcm.
 
-    The DAC holds the decision y[n-1] at the first end of phi1 and y[n] after it; the dither
-    plate takes its bit in phi2; the input is sampled at the end of phi1.
+    The DAC holds the decision y[n-1] at the first end of phi1 and y[n] after it. The dither
+    steps on the falling clock edge, so it holds bit n from phi2 to the next end of phi1 in
+    the same way. The input is sampled at the end of phi1.
     """
     p1, k1 = matrix[0, 0], -matrix[0, 1]
     k2 = matrix[1, 0] / p1
@@ -109,7 +107,7 @@ def named_terms(matrix, first, middle, last):
     decision = (middle + last) @ levels(dac=REFERENCE_V)
     previous = first @ levels(dac=REFERENCE_V)
     test_decision = (middle + last) @ levels(dact=-REFERENCE_V)
-    dither = middle @ levels(dith=REFERENCE_V)
+    dither = (middle + last) @ levels(dith=REFERENCE_V)
     sampled = first @ levels(vin=1.0)
     d1, d2 = (-value for value in split(decision))
     q1, q2 = split(previous)
@@ -238,13 +236,14 @@ def parameters(folder, ports, seed):
     terms = named_terms(*update)
     terms.update(loop_terms(folder / "loop.txt", terms, ports))
 
-    # The normal mode's constant steps differ from the test mode's only by the DAC plates'
-    # levels, whose switch charge is odd in y and lands in d1 and d2, so they share them.
+    # The normal mode's constant steps are taken as the test mode's. They differ by the DAC
+    # plates' levels, whose switch charge is partly odd in y, a small DAC gain error, and
+    # partly even, which no block run measures.
     terms["c1"], terms["c2"] = terms["c1t"], terms["c2t"]
     (terms["lo1"], terms["hi1"]), (terms["lo2"], terms["hi2"]) = output_limits(folder)
     terms["sigma1"], terms["sigma2"] = integrator_noise(folder / "noise.txt")
     terms["vth"] = comparator_threshold(folder / "comparator.txt")
-    # the two-clock bisection read no hysteresis within its step (doc/design_notes.md, Model)
+    # the two-clock bisection read no hysteresis within its step (doc/design_notes.md, Model block runs)
     terms["vhys"] = 0.0
     terms["seed"] = int(seed)
     return terms
@@ -261,24 +260,3 @@ def run(folder, header, netlist):
     master.write_text("sable-notch model block runs\n.control\n" + "\n".join(sources) + "\n.endc\n.end\n")
     run_ngspice(master, folder)
 
-
-def effective_offset(terms):
-    """Offset at the comparator in test mode: its threshold less I1's constant step referred to x2."""
-    return terms["vth"] - terms["c1t"] / terms["k1"]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sable_notch.blocks", description=__doc__)
-    parser.add_argument("--out", default="model.params", help="parameter file, in the run folder")
-    args = parser.parse_args(argv)
-    folder = Path(environment("SIGNOFF_DIR"))
-    run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-    # a nominal run has no mismatch seed; its noise takes seed 1
-    terms = parameters(folder, ROOT / "benches" / "ports.inc", os.environ.get("SIGNOFF_SEED") or 1)
-    for name, value in terms.items():
-        print_figure(name, value)
-    print_figure("effective_offset_mv", 1e3 * effective_offset(terms))
-
-
-if __name__ == "__main__":
-    sys.exit(run_command(main))

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from sable_notch import blocks
+from sable_notch.model import effective_offset_v
 from sable_notch.notch import Transfers, state_matrix, unit_transfers
 from sable_notch.ports import clock
 from sable_notch.waveform import WaveformError
@@ -193,7 +194,7 @@ def test_an_i1_opamp_offset_reads_3_3_times_at_x2(tmp_path):
     offset = 1e-3
     write_loop(tmp_path / "loop.txt", terms, c1t=offset * 23.15 / I1_INTEGRATING, c2t=0.0, dmp=0.053)
     found = dict(terms, **blocks.loop_terms(tmp_path / "loop.txt", terms, PORTS), vth=0.0)
-    assert abs(blocks.effective_offset(found)) == pytest.approx(3.3e-3, rel=0.02)
+    assert abs(effective_offset_v(found)) == pytest.approx(3.3e-3, rel=0.02)
 
 
 def test_x2_too_close_to_tell_damping_fails(tmp_path):
