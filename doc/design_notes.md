@@ -216,4 +216,4 @@ The dither now moves the relay less against its amplitude, so the lock sweep of 
 
 **The damping from the plate's small-signal capacitance read 5% high.** An ac run with test high reads 65 fF on the damping plate at tt, a damping of 0.0555 against the 0.0526 of the circuit's own states. The plate's switches put a charge on it that grows with x2, which a small-signal run cannot see, so the damping stays a transient measurement.
 
-**I2's constant step read 2.4 mV at ss_hot against 0.15 mV in the relay.** I1 drifts by 1 to 3.5 mV while it holds in phi1, and the block runs first took x1 at the end of phi1, so k2 times that drift landed in I2's constant step. x1 is now V1 at the end of phi2, where the k2 plate samples it, as in the test-mode bench. The loop run also starts so that x2 falls either side of vcm (about +0.12 and -0.10 V) as it does in the relay. With both changes the free run's error on the clean-clone run's test-mode records reads 1.81, 2.16, 2.47 and 4.14 mV at tt, ss_cold, ss_hot and ff_cold (previously 1.86, 1.80, 3.75 and 6.31 mV). At ff_cold the damping still reads 0.0553 against the relay's 0.0536, and that 3% alone is worth about 2 mV of the error, so testmode_state stays in signoff/pending.
+**I2's constant step read 2.4 mV at ss_hot against 0.15 mV in the relay.** I1 drifts by 1 to 3.5 mV while it holds in phi1, and the block runs first took x1 at the end of phi1, so k2 times that drift landed in I2's constant step. x1 is now V1 at the end of phi2, where the k2 plate samples it, as in the test-mode bench. The loop run also starts so that x2 falls either side of vcm (about +0.12 and -0.10 V) as it does in the relay. With both changes the free run's error reads 1.78, 2.38, 2.47 and 4.14 mV at tt, ss_cold, ss_hot and ff_cold in the clean-clone CI of 1bfea68 (1.86, 1.80, 3.75 and 6.31 mV in that of 8b23177, before them). At ff_cold the damping still reads 0.0553 against the relay's 0.0536, and that 3% alone is worth about 2 mV of the error, so testmode_state stays in signoff/pending.
