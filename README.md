@@ -4,7 +4,7 @@ sable-notch is a second-order switched-capacitor bandpass sigma-delta modulator 
 
 Every analog block is hand-written SPICE on the kit's 1.8 V devices and cap_mim_m3_1. The test logic is SystemVerilog: a two-flip-flop synchroniser on test, a 15-bit dither LFSR that steps on the falling clock edge, and the notch counter, which counts rising edges of y over 8192 clocks after 1024 and latches test_code. The synchroniser and the LFSR are synthesised to sky130_fd_sc_hd cells, and the lfsr bench holds that gate-level netlist, on the kit's transistor cells, to the RTL at every corner. The whole logic goes through the kit's stock OpenROAD flow. The loop benches take the dither from the RTL, run in Icarus with the bench's own clk, rst_n and test ahead of the analog run, because the logic has no input from the loop and a gate-level or co-simulated copy made every loop run about three times slower (doc/design_notes.md, Run cost).
 
-A real-number SystemVerilog model of the loop (model/) carries the records that the transistors can't: the SNDR over 65536 samples and the test code over 9200 clocks. Its parameters come from short block runs at the same corner and mismatch sample, in one ngspice process: the resonator's charge transfers and the op-amps' gains (as the notch bench takes them), the op-amps' output limits, the comparator's threshold by bisection, two clocks of the loop in test mode for the constant steps and the damping, and .noise for each integrator. The tone and test-mode benches run the model beside the whole circuit and hold it to the transistors. doc/datasheet.md gives the IP to an integrator.
+A real-number SystemVerilog model of the loop (model/) carries the records that the transistors can't: the SNDR over 65536 samples and the test code over 9200 clocks. Its parameters come from short block runs at the same corner and mismatch sample, in one ngspice process: the resonator's charge transfers and the op-amps' gains (as the notch bench takes them), the op-amps' output limits, the comparator's threshold by bisection, two clocks of the loop in test mode for the constant steps and the damping, and .noise for each integrator. The tone and test-mode benches run the model beside the whole circuit and hold it to the transistors. doc/datasheet.md gives the IP to an integrator, with plots from the sign-off run (`make datasheet-plots`).
 
 ```
              vrefp vrefn vcm            test
@@ -46,30 +46,33 @@ A real-number SystemVerilog model of the loop (model/) carries the records that 
 
 ## Results
 
-The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` made on a clean clone of commit efc4d4a, with ../shared beside it, on the 8-core development machine. signoff/modulator.toml ended SIGNOFF OPEN and signoff/resonator_core.toml SIGNOFF PASS. In the modulator's configuration the resonator core is simulated from its extraction and every other block from its schematic, so signoff marks every figure of a bench that holds an undrawn block "on the schematic". The last column says what each figure was simulated on. The model, the counter and its flow are not built, so their rows read "not measured" and stand in signoff/pending, as does the op-amp's slew, which misses at tt and the slow corners.
+The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` made on a clean clone of commit baf5d35, with ../shared beside it, on the 8-core development machine. signoff/modulator.toml ended SIGNOFF OPEN and signoff/resonator_core.toml SIGNOFF PASS. In the modulator's configuration the resonator core is simulated from its extraction and every other block from its schematic, so signoff marks every figure of a bench that holds an undrawn block "on the schematic". The last column says what each figure was simulated on. The model's rows take their parameters from block runs on the extracted core at the same corner and sample. Two rows are missed and stand in signoff/pending: the op-amp's slew at tt and the slow corners, and the free-running model against the test-mode circuit at ff_cold.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|
-| In-band SNDR, 445 to 465 kHz, -6 dBFS tone, 65536 samples (model) | at least 50 |  | dB |  |  |  | not measured |  |
-| In-band SNDR in 30 of 30 mismatch samples, slow, 1.62 V, -40 and 85 C (model) | at least 50 |  | dB |  |  |  | not measured |  |
-| Model tone amplitude against the whole circuit with the extracted core, absolute difference | at least 0, at most 0.5 |  | dB |  |  |  | not measured |  |
-| Notch error against 455 kHz, from the extracted core's resonator coefficients, every corner and mismatch sample | at least 0, at most 1 | 7.9834e-05 | % | tt sample 2 | 7.9834e-05 | 0.090492 | met on the schematic | extracted core, other blocks from schematics |
-| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 60.739 | ns | ss_hot | 54.318 | 60.739 | met on the schematic | extracted core, other blocks from schematics |
-| Notch read through the test code and the datasheet's fixed linear mapping, error against the notch, every corner and mismatch sample (model) | at least 0, at most 0.5 |  | % |  |  |  | not measured |  |
+| In-band SNDR, 445 to 465 kHz, -6 dBFS tone, 65536 samples (model) | at least 50 | 61.135 | dB | ss_hot | 61.135 | 63.554 | met on the schematic | model, parameters from block runs on the extracted core |
+| In-band SNDR in 30 of 30 mismatch samples, slow, 1.62 V, -40 and 85 C (model) | at least 50 | 59.435 | dB | ss_hot sample 18 | 59.435 | 62.554 | met on the schematic | model, parameters from block runs on the extracted core |
+| Model tone amplitude against the whole circuit with the extracted core, absolute difference | at least 0, at most 0.5 | 0.0056011 | dB | ff_cold | 0.0056011 | 0.013095 | met on the schematic | model, parameters from block runs on the extracted core |
+| Notch error against 455 kHz, from the extracted core's resonator coefficients, every corner and mismatch sample | at least 0, at most 1 | 0.00038075 | % | ss_hot sample 27 | 0.00038075 | 0.076416 | met on the schematic | extracted core, other blocks from schematics |
+| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 60.778 | ns | ss_hot | 54.304 | 60.778 | met on the schematic | extracted core, other blocks from schematics |
+| Notch read through the test code and the datasheet's fixed linear mapping, error against the notch, every corner and mismatch sample (model) | at least 0, at most 0.5 | 0.051059 | % | tt sample 29 | 0.051059 | 0.2527 | met on the schematic | model, parameters from block runs on the extracted core |
 | Power from every supply, reference and bias port at typical, 1.8 V, 27 C (transistors) | at least 0, at most 3.2 | 0.61169 | mW | tt | 0.61169 | 0.61169 | met on the schematic | extracted core, other blocks from schematics |
 | Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, at typical | at least -7, at most -5 | -6.0201 | dBFS | tt | -6.0201 | -6.0201 | met on the schematic | extracted core, other blocks from schematics |
-| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, every corner | at least -7, at most -5 | -6.0466 | dBFS | ss_hot | -6.0466 | -6.0148 | met on the schematic | extracted core, other blocks from schematics |
-| Settled test-mode oscillation amplitude of each integrator, share of its design swing (transistors) | at least 30, at most 70 | 36.525 | % | ff_cold | 36.525 | 58.104 | met on the schematic | extracted core, other blocks from schematics |
-| Phase margin of each op-amp in its integrating-phase feedback network, with its real load | at least 60 | 65.249 | deg | ff_cold | 65.249 | 86.796 | met on the schematic | extracted core, other blocks from schematics |
-| Failures of the counter's self-checking bench around the model | at least 0, at most 0 |  |  |  |  |  | not measured |  |
-| Outputs left unknown after reset in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |  |
-| Worst setup slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Worst hold slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Routing, DRC and electrical violations of the routed counter | at least 0, at most 0 |  |  |  |  |  | not measured |  |
-| In-band SNDR, stretch (model) | at least 54 |  | dB |  |  |  | not measured (stretch) |  |
-| Notch error, stretch (extracted) | at least 0, at most 0.5 | 7.9834e-05 | % | tt sample 2 | 7.9834e-05 | 0.090492 | met on the schematic (stretch) | extracted core, other blocks from schematics |
-| Notch from the resonator coefficients against the full-loop state fit on the same mismatch draw, absolute difference | at least 0, at most 0.05 | 0.00017432 | % | tt sample 1 | 0.00017432 | 0.022589 | met on the schematic | extracted core, other blocks from schematics |
-| Standard error of the full-loop fit's notch, from the misfit of its state updates | at least 0, at most 0.05 | 0.004949 | % | tt sample 2 | 0.004949 | 0.041298 | met on the schematic | extracted core, other blocks from schematics |
+| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, every corner | at least -7, at most -5 | -6.0306 | dBFS | ff_cold | -6.0306 | -6.0148 | met on the schematic | extracted core, other blocks from schematics |
+| Settled test-mode oscillation amplitude of each integrator, share of its design swing (transistors) | at least 30, at most 70 | 37.076 | % | ff_cold | 37.076 | 57.32 | met on the schematic | extracted core, other blocks from schematics |
+| Phase margin of each op-amp in its integrating-phase feedback network, with its real load | at least 60 | 65.249 | deg | ff_cold | 65.249 | 86.833 | met on the schematic | extracted core, other blocks from schematics |
+| Failures of the counter's self-checking bench around the model | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Outputs left unknown after reset in Icarus | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Worst setup slack of the routed counter, slow and fast corners, 5% derate | at least 0 | 1.9165 | ns | tt | 1.9165 | 1.9165 | met | routed gate level |
+| Worst hold slack of the routed counter, slow and fast corners, 5% derate | at least 0 | 0.1936 | ns | tt | 0.1936 | 0.1936 | met | routed gate level |
+| Routing, DRC and electrical violations of the routed counter | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | routed gate level |
+| In-band SNDR, stretch (model) | at least 54 | 61.135 | dB | ss_hot | 61.135 | 63.554 | met on the schematic (stretch) | model, parameters from block runs on the extracted core |
+| Notch error, stretch (extracted) | at least 0, at most 0.5 | 0.00038075 | % | ss_hot sample 27 | 0.00038075 | 0.076416 | met on the schematic (stretch) | extracted core, other blocks from schematics |
+| Free-running model against the transistors' test-mode states, driven by their own y and dither, rms over 299 clocks | at least 0, at most 3 | 4.145 | mV | ff_cold | 1.7824 | 4.145 | missed on the schematic | model against the whole circuit with the extracted core |
+| Model's comparator threshold outside the thresholds that agree with every test-mode decision on the comparator's held inputs | at least 0, at most 0.5 | 0 | mV | tt | 0 | 0 | met on the schematic | model against the whole circuit with the extracted core |
+| Offset at the comparator in test mode, the comparator's threshold less I1's constant step over k1, from the model's block runs | at least -15, at most 15 | -14.989 | mV | ss_hot sample 19 | -14.989 | 12.848 | met on the schematic | model, parameters from block runs on the extracted core |
+| Notch from the resonator coefficients against the full-loop state fit on the same mismatch draw, absolute difference | at least 0, at most 0.05 | 0.0030074 | % | ss_hot sample 1 | 0.0030074 | 0.02241 | met on the schematic | extracted core, other blocks from schematics |
+| Standard error of the full-loop fit's notch, from the misfit of its state updates | at least 0, at most 0.05 | 0.045399 | % | ss_hot sample 1 | 0.0060888 | 0.045399 | met on the schematic | extracted core, other blocks from schematics |
 | On-resistance of a 6/12 um lvt branch-plate switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 2 | 1.7043 | kohm | ss_cold | 0.39401 | 1.7043 | met | schematic |
 | On-resistance of a 12/24 um lvt shared plate-b switch, worst from 0.5 to 1.3 V (schematic) | at least 0, at most 1 | 0.84467 | kohm | ss_cold | 0.19709 | 0.84467 | met | schematic |
 | Time constant of the 14-unit k2 branch at cap high through its plate and shared switches (schematic) | at least 0, at most 2.5 | 2.1876 | ns | ss_cold | 0.50729 | 2.1876 | met | schematic |
@@ -77,8 +80,8 @@ The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` ma
 | Fall of phi1d and phi2d after phi1 and phi2 | at least 1.5, at most 3 | 1.674 | ns | ff_cold | 1.674 | 2.821 | met on the schematic | schematic |
 | Comparator decision time for 1 mV, latch rise to y at mid-rail, with the DAC, test-logic and pin loads | at least 0, at most 5 | 1.2514 | ns | ff_cold | 1.2514 | 2.4432 | met on the schematic | schematic |
 | Comparator kickback on x2 (2 kohm, 1 pF) and vcm, 10 ns after each latch edge | at least 0, at most 1 | 0 | mV | tt | 0 | 0.2681 | met on the schematic | schematic |
-| Comparator input-referred offset, sigma over 30 mismatch samples | at most 2.5 | 1.8552 | mV | tt, sigma of 30 samples | 1.8552 | 1.8552 | met on the schematic | schematic |
-| Comparator offset without mismatch, from the kickback and charge injection of the real source impedances | at least -1, at most 1 | 0.12475 | mV | ff_cold | -0.12405 | 0.12475 | met on the schematic | schematic |
+| Comparator input-referred offset, sigma over 30 mismatch samples | at most 2.5 | 1.8678 | mV | tt, sigma of 30 samples | 1.8678 | 1.8678 | met on the schematic | schematic |
+| Comparator offset without mismatch, from the kickback and charge injection of the real source impedances | at least -1, at most 1 | -0.185 | mV | ff_cold | -0.185 | 0.029 | met on the schematic | schematic |
 | DAC plate settling to 0.05% of the 0.4 V step within its phase, I1 (7 units) and I2 (6 units) plates | at least 0, at most 60 | 3.684 | ns | ff_cold | 3.684 | 12.18 | met on the schematic | schematic |
 | Time steps with the vrefp and vrefn selections of dac1 and dac2 both on | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | Input offset of the op-amp with its bias tree, 30 mismatch samples (schematic) | at most 0.8 | 0.72432 | mV | tt, sigma of 30 samples | 0.72432 | 0.72432 | met on the schematic | schematic |
@@ -86,22 +89,23 @@ The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` ma
 | Idle current of one op-amp from vdd, from a transient (schematic) | at least 0, at most 150 | 131.31 | uA | ff_cold | 128.23 | 131.31 | met on the schematic | schematic |
 | Voltage across the op-amp's tail device with the inputs at vcm (schematic) | at least 100 | 193.47 | mV | ss_cold | 193.47 | 260.32 | met on the schematic | schematic |
 | Largest error of the bias tree's two 10 uA outputs into the op-amps (schematic) | at least 0, at most 5 | 0.022382 | % | ss_cold | 0.022382 | 1.8256 | met on the schematic | schematic |
-| Phase margin of each op-amp in its integrating-phase network at the slow corners, the settling budget's own bar (schematic) | at least 64 | 78.712 | deg | ss_hot | 78.712 | 86.796 | met on the schematic | extracted core, other blocks from schematics |
-| Unity-gain frequency of each op-amp's integrating-phase loop at the slow corners (schematic) | at least 22 | 23.267 | MHz | ss_hot | 23.267 | 49.832 | met on the schematic | extracted core, other blocks from schematics |
-| Steepest output slope of each integrator in its 0.4 V settling step (schematic) | at least 30 | 21.178 | V/us | ss_hot | 21.178 | 52.921 | missed on the schematic | extracted core, other blocks from schematics |
-| Clocks where the transistor-level dither differs from the RTL's LFSR sequence, 40 clocks after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
-| Clock-to-dither delay of the kit's cells against the figures the loop benches' dither source replays | at least 0, at most 0.05 | 2.4873e-05 | ns | tt | 2.4873e-05 | 2.4873e-05 | met on the schematic | schematic |
+| Phase margin of each op-amp in its integrating-phase network at the slow corners, the settling budget's own bar (schematic) | at least 64 | 78.713 | deg | ss_hot | 78.713 | 86.833 | met on the schematic | extracted core, other blocks from schematics |
+| Unity-gain frequency of each op-amp's integrating-phase loop at the slow corners (schematic) | at least 22 | 23.267 | MHz | ss_hot | 23.267 | 49.758 | met on the schematic | extracted core, other blocks from schematics |
+| Steepest output slope of each integrator in its 0.4 V settling step (schematic) | at least 30 | 21.178 | V/us | ss_hot | 21.178 | 52.886 | missed on the schematic | extracted core, other blocks from schematics |
+| Clocks where the transistor-level dither differs from the RTL's LFSR sequence, 30 clocks after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | kit cells, schematic |
+| Clock-to-dither delay of the kit's cells against the figures the loop benches' dither source replays | at least 0, at most 0.05 | 1.9734e-05 | ns | tt | 1.9734e-05 | 1.9734e-05 | met on the schematic | kit cells, schematic |
+| Time from the dither plate net's move (5 mV off its level) after the falling clk edge to phi2d rising at half vdd, through the kit's cells, the DAC and clock_gen | at least 2 | 6.8729 | ns | ff_cold | 6.8729 | 13.3 | met on the schematic | kit cells, schematic |
 | Failures of the self-checking RTL bench: test-mode entry and exit at 18 phases of the clock, from the held seed and from an all-zero register, and upsets to zero in test mode | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 
 The drawn core alone, with the op-amps, bias tree and clock generator around it from their schematics:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Notch error against 455 kHz, from the resonator coefficients of the extracted core in its loop (extracted) | at least 0, at most 1 | 0.0057129 | % | ss_hot | 0.0057129 | 0.030296 | met |
+| Notch error against 455 kHz, from the resonator coefficients of the extracted core in its loop (extracted) | at least 0, at most 1 | 0.0056948 | % | ss_hot | 0.0056948 | 0.030288 | met |
 
-Over clocks 200 to 300 the test-mode runs read an oscillation of 456.5 kHz at every corner, which is that count's resolution of one clock in 92 (doc/design_notes.md); over clocks 200 to 1000 it reads 455.1 kHz at tt and 454.5 kHz at ss_cold (doc/records/testmode-long.md). Power is 0.61 mW at tt against 3.2 mW.
+Over every corner and mismatch sample the model reads an SNDR of 59.4 to 63.6 dB, an effective test-mode offset of -15.0 to 12.8 mV, and a test-code error of 0.05 to 0.25% through the mapping of doc/datasheet.md. The model's tone amplitude agrees with the transistors' within 0.013 dB at every corner. Over clocks 200 to 300 the test-mode runs read an oscillation of 456.5 kHz at every corner, which is that count's resolution of one clock in 92 (doc/design_notes.md). Power is 0.61 mW at tt against 3.2 mW.
 
-That CI run took 26 minutes of wall time and 184 core-minutes of bench time on 8 cores with the machine to itself, inside the run budget's 260. In that run the tone runs took 1147 to 1179 s, the test-mode runs 714 to 786 s and the lfsr bench 76 to 175 s from start to end, with eight runs sharing the eight cores, against 15 minutes, 10 minutes and 1.5 minutes alone on one core. Measured one after the other at tt with `make run-times` (doc/records/run-times.md, load average 2 to 3), a tone run took 1218 s of CPU, a test-mode run 682 s, a notch sample 5 s and the lfsr bench 82 s. So the tone and test-mode runs stand over their bounds of the run budget, and these misses stand in signoff/pending (run_budget). No faster integration method gives the same decisions as the reference of `make method-check` (doc/design_notes.md, Run cost).
+That CI run took 31 minutes of wall time and printed 223.1 core-minutes of bench time on 8 cores with the machine to itself. Alone on one core with `signoff sim`, a model sample with its block runs takes 22 s of CPU at tt and 32 s at ss_hot against its 20 s bound, and the tone and test-mode runs stood at 1218 s and 682 s of CPU at tt against 15 and 10 minutes when `make run-times` last ran (doc/records/run-times.md, before the model joined them). Counted with those alone-times, CI comes to about 245 core-minutes against the run budget's 210, so run_budget stands in signoff/pending. No faster integration method gives the same decisions as the reference of `make method-check` (doc/design_notes.md, Run cost).
 
 ## The drawn core
 

@@ -36,7 +36,26 @@ In test mode the input is grounded inside the IP, the main DAC plates are parked
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The table holds the figures of the sign-off run that `.ci/run` made on a clean clone of commit baf5d35 (the README gives every row). Each figure says what it was simulated on: the model, with parameters from block runs on the extracted core at the same corner and sample; the whole circuit, with the resonator core extracted and the other blocks from their schematics; or a block's schematic alone. The corners are tt (1.8 V, 27 °C), ss_cold and ss_hot (1.62 V, -40 and 85 °C, resistors and capacitors high) and ff_cold (1.98 V, -40 °C, low), with 30 fixed-seed mismatch samples where a row asks for them.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
+|---|---|---|---|---|---|---|---|---|
+| In-band SNDR, 445 to 465 kHz, -6 dBFS tone, 65536 samples (model) | at least 50 | 61.135 | dB | ss_hot | 61.135 | 63.554 | met on the schematic | model, parameters from block runs on the extracted core |
+| In-band SNDR in 30 of 30 mismatch samples, slow, 1.62 V, -40 and 85 C (model) | at least 50 | 59.435 | dB | ss_hot sample 18 | 59.435 | 62.554 | met on the schematic | model, parameters from block runs on the extracted core |
+| Model tone amplitude against the whole circuit with the extracted core, absolute difference | at least 0, at most 0.5 | 0.0056011 | dB | ff_cold | 0.0056011 | 0.013095 | met on the schematic | model, parameters from block runs on the extracted core |
+| Notch error against 455 kHz, from the extracted core's resonator coefficients, every corner and mismatch sample | at least 0, at most 1 | 0.00038075 | % | ss_hot sample 27 | 0.00038075 | 0.076416 | met on the schematic | extracted core, other blocks from schematics |
+| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 60.778 | ns | ss_hot | 54.304 | 60.778 | met on the schematic | extracted core, other blocks from schematics |
+| Notch read through the test code and the datasheet's fixed linear mapping, error against the notch, every corner and mismatch sample (model) | at least 0, at most 0.5 | 0.051059 | % | tt sample 29 | 0.051059 | 0.2527 | met on the schematic | model, parameters from block runs on the extracted core |
+| Power from every supply, reference and bias port at typical, 1.8 V, 27 C (transistors) | at least 0, at most 3.2 | 0.61169 | mW | tt | 0.61169 | 0.61169 | met on the schematic | extracted core, other blocks from schematics |
+| Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, every corner | at least -7, at most -5 | -6.0306 | dBFS | ff_cold | -6.0306 | -6.0148 | met on the schematic | extracted core, other blocks from schematics |
+| Settled test-mode oscillation amplitude of each integrator, share of its design swing (transistors) | at least 30, at most 70 | 37.076 | % | ff_cold | 37.076 | 57.32 | met on the schematic | extracted core, other blocks from schematics |
+| Phase margin of each op-amp in its integrating-phase feedback network, with its real load | at least 60 | 65.249 | deg | ff_cold | 65.249 | 86.833 | met on the schematic | extracted core, other blocks from schematics |
+| Worst setup slack of the routed counter, slow and fast corners, 5% derate | at least 0 | 1.9165 | ns | tt | 1.9165 | 1.9165 | met | routed gate level |
+| Worst hold slack of the routed counter, slow and fast corners, 5% derate | at least 0 | 0.1936 | ns | tt | 0.1936 | 0.1936 | met | routed gate level |
+| Routing, DRC and electrical violations of the routed counter | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | routed gate level |
+| Free-running model against the transistors' test-mode states, driven by their own y and dither, rms over 299 clocks | at least 0, at most 3 | 4.145 | mV | ff_cold | 1.7824 | 4.145 | missed on the schematic | model against the whole circuit with the extracted core |
+| Offset at the comparator in test mode, the comparator's threshold less I1's constant step over k1, from the model's block runs | at least -15, at most 15 | -14.989 | mV | ss_hot sample 19 | -14.989 | 12.848 | met on the schematic | model, parameters from block runs on the extracted core |
+
 
 ## Reading the notch in test mode
 
@@ -44,13 +63,13 @@ Raise test with clk running and rst_n high. The test pin passes a two-flip-flop 
 
 The notch follows from the code by one fixed linear mapping, with no calibration:
 
-notch = α · code + β, with α = MAPPING_ALPHA Hz a count and β = MAPPING_BETA Hz.
+notch = α · code + β, with α = 672.30 Hz a count and β = 37900 Hz.
 
-The mapping was fitted once on the model with the block parameters of the typical corner, over 25 notch shifts from -1.5% to +1.5% and 7 effective comparator offsets from -15 to +15 mV (doc/records/testcode-mapping.md). α is below the 732.4 Hz a count of 6 MHz / 8192 because the sampled relay follows the notch with a slope of about 0.94. Over that sweep the mapped code is within MAPPING_GRID_ERROR% of the notch, and over every corner and mismatch sample of the sign-off run, each with runs at k1 k2 shifted by ±2%, within TESTCODE_WORST% against the specification's 0.5%. A typical die reads 620.
+The mapping was fitted once on the model with the block parameters of the typical corner, over 25 notch shifts from -1.5% to +1.5% and 7 effective comparator offsets from -15 to +15 mV (doc/records/testcode-mapping.md). α is below the 732.4 Hz a count of 6 MHz / 8192 because the sampled relay follows the notch with a slope of about 0.94. Over that sweep the mapped code is within 0.30% of the notch, and over every corner and mismatch sample of the sign-off run, each with runs at k1 k2 shifted by ±2%, within 0.25% against the specification's 0.5%. A typical die reads 620.
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise figures are an estimate. A .noise run of each integrator in its integrating phase, with its op-amp closed on its own capacitors and every switch on, gives the output noise of the op-amp and the switches (48 and 56 µV rms at typical). The model doubles that power for the sampling phase and applies it as seeded noise once a clock, which is NOISE_SIGMA at typical. In-band, this noise sits far below the quantization noise, and the model's SNDR moves by less than its tone-phase spread with it.
+ngspice has no periodic noise analysis, so the noise figures are an estimate. A .noise run of each integrator in its integrating phase, with its op-amp closed on its own capacitors and every switch on, gives the output noise of the op-amp and the switches (48 and 56 µV rms at typical). The model doubles that power for the sampling phase and applies it as seeded noise once a clock, which is 68 µV (I1) and 79 µV (I2) rms a clock at typical. In-band, this noise sits far below the quantization noise, and the model's SNDR moves by less than its tone-phase spread with it.
 
 ## Known limits
 
@@ -62,4 +81,14 @@ ngspice has no periodic noise analysis, so the noise figures are an estimate. A 
 
 ## Plots
 
-PLOTS_PLACEHOLDER
+The plots were made by `make datasheet-plots` from the run folders of the clean-clone CI of baf5d35 and from the mapping's sweep; doc/plots.md names the folder of each.
+
+![Model output spectrum at -6 dBFS, tt and ss_hot](datasheet_spectrum.png)
+
+![Model SNDR against input level at tt](datasheet_level.png)
+
+![Test-mode oscillation on transistors at tt](datasheet_testmode.png)
+
+![Test code against the notch over the mapping's sweep](datasheet_mapping.png)
+
+![Drawn resonator core](datasheet_layout.png)
