@@ -50,7 +50,7 @@ the case stands in ``signoff/pending``.
      - ``test_code`` row of the model at 30 samples and every corner; the
        mapping's sweep over +-1.5% of notch and +-15 mV of offset
        (doc/records/testcode-mapping.md)
-     - run; worst 0.21% over 124 model runs, 0.20% over the sweep
+     - run; worst 0.25% over 124 model runs, 0.30% over the sweep
    * - R3
      - With the first test DAC size and the dither, I2 peaks at 68 to 72% of its
        swing at tt and ff_cold.
@@ -124,7 +124,7 @@ the case stands in ``signoff/pending``.
      - Budget restated, op-amp noise joins the .noise estimate.
      - ``sndr`` and ``sndr_mismatch`` rows of the model, with the op-amp and
        switch noise of each integrator from .noise as seeded noise
-     - run; 59.3 to 62.9 dB over every corner and sample
+     - run; 59.4 to 63.6 dB over every corner and sample
    * - R10
      - Swapping the 7 and 14 counts keeps k1 k2 and no row sees it.
      - minor
@@ -173,7 +173,7 @@ the case stands in ``signoff/pending``.
        1.87 mV), 30 samples at tt; ``effective_offset`` row over 30 samples at
        every corner; ``make testmode-mismatch`` (30 samples at ss_cold on the
        extracted core, y toggles in every sample)
-     - run; the effective offset reads -14.9 to 12.8 mV
+     - run; the effective offset reads -14.99 to 12.85 mV
    * - C1
      - The layout plan counted 21 whole units in I1's integrating capacitor
        besides the trim cell, a notch 2.2% low and an LVS mismatch; odd counts
@@ -195,7 +195,7 @@ the case stands in ``signoff/pending``.
      - own offset rows (0.72 and 1.86 mV); ``make testmode-mismatch``
        (doc/records/testmode-mismatch.md); the loop fit prints each
        integrator's drift and its equivalent offset at x2
-     - run; the ``effective_offset`` row reads -14.9 to 12.8 mV over 124 model
+     - run; the ``effective_offset`` row reads -14.99 to 12.85 mV over 124 model
        runs, so the 3 mV of switch charge is not yet reached
    * - C3
      - The test pin is asynchronous. Holding the LFSR directly on its level lets

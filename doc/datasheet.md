@@ -65,17 +65,17 @@ The notch follows from the code by one fixed linear mapping, with no calibration
 
 notch = α · code + β, with α = 672.30 Hz a count and β = 37900 Hz.
 
-The mapping was fitted once on the model with the block parameters of the typical corner, over 25 notch shifts from -1.5% to +1.5% and 7 effective comparator offsets from -15 to +15 mV (doc/records/testcode-mapping.md). α is below the 732.4 Hz a count of 6 MHz / 8192 because the sampled relay follows the notch with a slope of about 0.94. Over that sweep the mapped code is within 0.30% of the notch, and over every corner and mismatch sample of the sign-off run, each with runs at k1 k2 shifted by ±2%, within 0.25% against the specification's 0.5%. A typical die reads 620.
+The mapping was fitted once on the model with the block parameters of the typical corner, over 25 notch shifts from -1.5% to +1.5% and 7 effective comparator offsets from -15 to +15 mV (doc/records/testcode-mapping.md). α is below the 732.4 Hz a count of 6 MHz / 8192 because the sampled relay follows the notch with a slope of about 0.92. Over that sweep the mapped code is within 0.30% of the notch, and over every corner and mismatch sample of the sign-off run, each with runs at k1 k2 shifted by ±2%, within 0.25% against the specification's 0.5%. A typical die reads 620.
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise figures are an estimate. A .noise run of each integrator in its integrating phase, with its op-amp closed on its own capacitors and every switch on, gives the output noise of the op-amp and the switches (48 and 56 µV rms at typical). The model doubles that power for the sampling phase and applies it as seeded noise once a clock, which is 68 µV (I1) and 79 µV (I2) rms a clock at typical. In-band, this noise sits far below the quantization noise, and the model's SNDR moves by less than its tone-phase spread with it.
+ngspice has no periodic noise analysis, so the noise figures are an estimate. A .noise run of each integrator in its integrating phase, with its op-amp closed on its own capacitors and every switch on, gives the output noise of the op-amp and the switches (48 and 56 µV rms at typical). The model doubles that power for the sampling phase and applies it as seeded noise once a clock, which is 68 µV (I1) and 79 µV (I2) rms a clock at typical. In-band, this noise sits below the quantization noise: at typical the model reads 61.47 dB with it, 61.34 dB without it and 61.42 dB with four times its power, differences within the run-to-run spread of the bitstream.
 
 ## Known limits
 
-- The op-amp's steepest output slope is 21 to 23 V/µs at the slow corners and tt, against the design's own 30 V/µs target. Settling still meets 70 ns with margin.
-- The model, running free against the transistors' test-mode states, reads up to 4.1 mV rms at ff_cold against a 3 mV target, because its damping term from the block runs is 3% high there. The tone amplitude of the model agrees with the transistors within 0.03 dB at every corner.
-- The effective offset at the comparator in test mode reaches -14.9 mV in one sample at ss_hot, close to the 15 mV that the relay's start and the mapping were designed for, because the constant switch charge of the core is about twice its 3 mV budget.
+- The op-amp's steepest output slope is 21.2 to 25.6 V/µs at tt and the slow corners, against the design's own 30 V/µs target. Settling still meets its 70 ns, at 60.8 ns worst.
+- The model, running free against the transistors' test-mode states, reads up to 4.1 mV rms at ff_cold against a 3 mV target, because its damping term from the block runs is 3% high there. The tone amplitude of the model agrees with the transistors within 0.013 dB at every corner.
+- The effective offset at the comparator in test mode reaches -14.99 mV in one sample at ss_hot, close to the 15 mV that the relay's start and the mapping were designed for, because the constant switch charge of the core is about twice its 3 mV budget.
 - The notch is untrimmed. Capacitor mismatch spreads it by 0.03% (one sigma), and the extraction's couplings move it by about 0.02%.
 - The IP has been simulated only, on schematics with the resonator core drawn and extracted. The op-amps, comparator, DAC, clock generator and bias tree are not drawn yet.
 
