@@ -69,7 +69,7 @@ The mapping was fitted once on the model with the block parameters of the typica
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise figures are an estimate. A .noise run of each integrator in its integrating phase, with its op-amp closed on its own capacitors and every switch on, gives the output noise of the op-amp and the switches (48 and 56 µV rms at typical). The model doubles that power for the sampling phase and applies it as seeded noise once a clock, which is 68 µV (I1) and 79 µV (I2) rms a clock at typical. In-band, this noise sits below the quantization noise: at typical the model reads 61.47 dB with it, 61.34 dB without it and 61.42 dB with four times its power, differences within the run-to-run spread of the bitstream.
+ngspice has no periodic noise analysis, so the noise figures are an estimate. A .noise run of each integrator in its integrating phase, with its op-amp closed on its own capacitors and every switch on, gives the output noise of the op-amp and the switches (48 and 56 µV rms at typical). The model doubles that power for the sampling phase and applies it as seeded noise once a clock, which is 68 µV (I1) and 79 µV (I2) rms a clock at typical. In-band, this noise sits below the quantization noise: at typical the model reads 61.47 dB with it, 61.34 dB without it and 61.42 dB with four times its power, far less than the tone's phase alone moves it (59.9 to 62.5 dB over six phases, doc/design_notes.md, Loop model).
 
 ## Known limits
 
