@@ -68,13 +68,14 @@ def check_params(params, source="parameters"):
     return checked
 
 
-def read_params(path):
+def read_pairs(path):
+    """{name: value} of a file of 'name value' lines with # comments; a repeated name or a non-number fails."""
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise ModelError(f"{path}: can't be read ({error})") from None
-    params = {}
+    pairs = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
@@ -82,13 +83,17 @@ def read_params(path):
         if len(words) != 2:
             raise ModelError(f"{path}, line {number}: not a name and one value: {line.strip()}")
         name, value = words
-        if name in params:
+        if name in pairs:
             raise ModelError(f"{path}, line {number}: {name} given twice")
         try:
-            params[name] = float(value)
+            pairs[name] = float(value)
         except ValueError:
             raise ModelError(f"{path}, line {number}: {name} is not a number: {value}") from None
-    return check_params(params, str(path))
+    return pairs
+
+
+def read_params(path):
+    return check_params(read_pairs(path), str(path))
 
 
 def write_params(params, path, comment=None):
@@ -318,24 +323,9 @@ def mapping_error_pct(mapping, codes, notches_hz):
 
 
 def read_mapping(path=MAPPING):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ModelError(f"{path}: can't be read ({error})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        if len(words) != 2 or words[0] not in ("alpha_hz", "beta_hz") or words[0] in values:
-            raise ModelError(f"{path}, line {number}: expected alpha_hz or beta_hz once, with a value: {line}")
-        try:
-            values[words[0]] = float(words[1])
-        except ValueError:
-            raise ModelError(f"{path}, line {number}: not a number: {words[1]}") from None
+    values = read_pairs(path)
     if set(values) != {"alpha_hz", "beta_hz"} or not all(map(math.isfinite, values.values())):
-        raise ModelError(f"{path}: needs finite alpha_hz and beta_hz")
+        raise ModelError(f"{path}: needs finite alpha_hz and beta_hz, each once")
     return Mapping(values["alpha_hz"], values["beta_hz"])
 
 

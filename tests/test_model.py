@@ -400,7 +400,7 @@ def test_generated_mapping_file_reads():
 @pytest.mark.parametrize("text, message", [
     ("alpha_hz 700\n", "needs finite"),
     ("alpha_hz 700\nbeta_hz x\n", "not a number"),
-    ("alpha_hz 700\nalpha_hz 700\nbeta_hz 1\n", "once"),
+    ("alpha_hz 700\nalpha_hz 700\nbeta_hz 1\n", "given twice"),
     ("alpha_hz 700\nbeta_hz inf\n", "needs finite"),
 ])
 def test_garbled_mapping_fails(tmp_path, text, message):
