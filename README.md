@@ -105,7 +105,7 @@ The drawn core alone, with the op-amps, bias tree and clock generator around it 
 
 Over every corner and mismatch sample the model reads an SNDR of 59.4 to 63.6 dB, an effective test-mode offset of -14.99 (ss_hot, sample 19) to 12.85 mV, and a test-code error of 0.05 to 0.25% through the mapping of doc/datasheet.md. The model's tone amplitude agrees with the transistors' within 0.013 dB at every corner. Over clocks 200 to 300 the test-mode runs read an oscillation of 456.5 kHz at every corner, which is that count's resolution of one clock in 92 (doc/design_notes.md). Power is 0.61 mW at tt against 3.2 mW.
 
-That CI run took 31 minutes of wall time and printed 223.1 core-minutes of bench time on 8 cores with the machine to itself. Alone on one core with `signoff sim`, a model sample with its block runs takes 22 s of CPU at tt and 32 s at ss_hot against its 20 s bound, and the tone and test-mode runs stood at 1218 s and 682 s of CPU at tt against 15 and 10 minutes when `make run-times` last ran (doc/records/run-times.md, before the model joined them). Counted with those alone-times, CI comes to about 245 core-minutes against the run budget's 210, so run_budget stands in signoff/pending. No faster integration method gives the same decisions as the reference of `make method-check` (doc/design_notes.md, Run cost).
+That CI run took 31 minutes of wall time and printed 223.1 core-minutes of bench time on 8 cores with the machine to itself. A clean-clone CI of a1bedcf, which after baf5d35 only joins the model's two readers of name-value files, gave both tables to the last digit, in 34 minutes and 242.7 core-minutes. Alone on one core with `signoff sim`, a model sample with its block runs takes 22 s of CPU at tt and 32 s at ss_hot against its 20 s bound, and the tone and test-mode runs stood at 1218 s and 682 s of CPU at tt against 15 and 10 minutes when `make run-times` last ran (doc/records/run-times.md, before the model joined them). Counted with those alone-times, CI comes to about 245 core-minutes against the run budget's 210, so run_budget stands in signoff/pending. No faster integration method gives the same decisions as the reference of `make method-check` (doc/design_notes.md, Run cost).
 
 ## The drawn core
 
