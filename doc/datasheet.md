@@ -6,7 +6,7 @@ sable-notch digitizes a 455 kHz IF of 20 kHz bandwidth into a one-bit stream at 
 
 Two parasitic-insensitive integrators form a lossless-discrete-integrator resonator whose poles sit at 455 kHz (k1 k2 = 0.2228 at 6 MHz). A StrongARM comparator quantizes the second integrator once a clock, and a one-bit capacitive DAC feeds the decision back into both integrators, so the quantization noise is notched at 455 kHz and the signal passes with unit gain. The resonator ratio is predistorted against the op-amps' finite gain by a fractional unit in I1's integrating capacitor, and every ratio capacitor is drawn as whole MIM units in one common-centroid array.
 
-In test mode the input is grounded inside the IP, the main DAC plates are parked at vcm, a small test DAC drives I2 with the reversed sign, and a damping capacitor sets the resonator's Q near 10. The loop then oscillates at the notch with about 40% (I1) and 55% (I2) of the design swing. A 15-bit LFSR dither of 0.15 unit on I1 starts the oscillation from rest and keeps the relay off the clock's rational locks. After 1024 clocks of settling the counter counts rising edges of y over 8192 clocks and latches the count.
+In test mode the input is grounded inside the IP, the main DAC plates are parked at vcm, a small test DAC drives I2 with the reversed sign, and a damping capacitor sets the resonator's Q near 10. The loop then oscillates at the notch with about 40% (I1) and 55% (I2) of the ±0.4 V design swing about vcm, to which each integrator is scaled. A 15-bit LFSR dither of 0.15 unit on I1 starts the oscillation from rest and keeps the relay off the clock's rational locks. After 1024 clocks of settling the counter counts rising edges of y over 8192 clocks and latches the count.
 
 ## Pins
 
