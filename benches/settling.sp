@@ -29,6 +29,16 @@ cw_vg2 vg2 0 15f
 vtest test 0 0
 vtestb testb 0 {vdd}
 
+* Stand-in, not the loop: the phases below come from PWL sources and the DAC
+* plates from ideal levels through 50 ohm, where the loop runs them from
+* clock_gen and through feedback_dac's switches. This bench has not been rebuilt
+* on those two blocks yet, and signoff/pending lists that as
+* settling_on_clock_gen. What differs: clock_gen delays each late phase through
+* one poly RC on both edges, so in the loop phi1d and phi2d also rise late, and
+* the window from the late phase's rise to the early phase's fall is shorter
+* than here (the clocks bench does not measure that rising delay, so the
+* difference is not known). The plate levels sit a few mV off the ideal ratios
+* (see the plate sources), which plates switched to vrefp and vrefn can't do.
 * Phases at 6 MHz with 5 ns non-overlap, the delayed ones falling 2 ns late.
 * The run opens in a short phi2, so the k2 branch holds a defined sample
 * before the first phi1.

@@ -54,7 +54,7 @@ The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` ma
 | In-band SNDR in 30 of 30 mismatch samples, slow, 1.62 V, -40 and 85 C (model) | at least 50 | 59.435 | dB | ss_hot sample 18 | 59.435 | 62.554 | met on the schematic | model, parameters from block runs on the extracted core |
 | Model tone amplitude against the whole circuit with the extracted core, absolute difference | at least 0, at most 0.5 | 0.0056011 | dB | ff_cold | 0.0056011 | 0.013095 | met on the schematic | model, parameters from block runs on the extracted core |
 | Notch error against 455 kHz, from the extracted core's resonator coefficients, every corner and mismatch sample | at least 0, at most 1 | 0.00038075 | % | ss_hot sample 27 | 0.00038075 | 0.076416 | met on the schematic | extracted core, other blocks from schematics |
-| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 60.778 | ns | ss_hot | 54.304 | 60.778 | met on the schematic | extracted core, other blocks from schematics |
+| Integrator settling to 0.1% of a 0.4 V step (extracted core) | at least 0, at most 70 | 60.778 | ns | ss_hot | 54.304 | 60.778 | met on the schematic | extracted core, other blocks from schematics, phases and DAC plates from ideal sources |
 | Notch read through the test code and the datasheet's fixed linear mapping, error against the notch, every corner and mismatch sample (model) | at least 0, at most 0.5 | 0.051059 | % | tt sample 29 | 0.051059 | 0.2527 | met on the schematic | model, parameters from block runs on the extracted core |
 | Power from every supply, reference and bias port at typical, 1.8 V, 27 C (transistors) | at least 0, at most 3.2 | 0.61169 | mW | tt | 0.61169 | 0.61169 | met on the schematic | extracted core, other blocks from schematics |
 | Demodulated tone amplitude of the whole modulator on transistors, 400 clocks, at typical | at least -7, at most -5 | -6.0201 | dBFS | tt | -6.0201 | -6.0201 | met on the schematic | extracted core, other blocks from schematics |
@@ -91,7 +91,7 @@ The tables below are `spec/table.md` of the two `signoff run`s that `.ci/run` ma
 | Largest error of the bias tree's two 10 uA outputs into the op-amps (schematic) | at least 0, at most 5 | 0.022382 | % | ss_cold | 0.022382 | 1.8256 | met on the schematic | schematic |
 | Phase margin of each op-amp in its integrating-phase network at the slow corners, the settling budget's own bar (schematic) | at least 64 | 78.713 | deg | ss_hot | 78.713 | 86.833 | met on the schematic | extracted core, other blocks from schematics |
 | Unity-gain frequency of each op-amp's integrating-phase loop at the slow corners (schematic) | at least 22 | 23.267 | MHz | ss_hot | 23.267 | 49.758 | met on the schematic | extracted core, other blocks from schematics |
-| Steepest output slope of each integrator in its 0.4 V settling step (schematic) | at least 30 | 21.178 | V/us | ss_hot | 21.178 | 52.886 | missed on the schematic | extracted core, other blocks from schematics |
+| Steepest output slope of each integrator in its 0.4 V settling step (schematic) | at least 30 | 21.178 | V/us | ss_hot | 21.178 | 52.886 | missed on the schematic | extracted core, other blocks from schematics, phases and DAC plates from ideal sources |
 | Clocks where the transistor-level dither differs from the RTL's LFSR sequence, 30 clocks after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | kit cells, schematic |
 | Clock-to-dither delay of the kit's cells against the figures the loop benches' dither source replays | at least 0, at most 0.05 | 1.9734e-05 | ns | tt | 1.9734e-05 | 1.9734e-05 | met on the schematic | kit cells, schematic |
 | Time from the dither plate net's move (5 mV off its level) after the falling clk edge to phi2d rising at half vdd, through the kit's cells, the DAC and clock_gen | at least 2 | 6.8729 | ns | ff_cold | 6.8729 | 13.3 | met on the schematic | kit cells, schematic |
